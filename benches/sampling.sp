@@ -1,0 +1,193 @@
+sampling testbench: bootstrapped switch onto the half arrays
+* ------------------------------------------------------------------------------
+* sampling.sp   Settling, on-resistance, stress and hold leakage
+* ------------------------------------------------------------------------------
+
+.option method=gear reltol=1e-4 rshunt=1e12
+
+* rshunt gives the floating top plates and boost nodes a DC path for the
+* operating point. At 1 Tohm it adds under 1 pA to any leakage.
+
+* ------------------------------------------------------------------------------
+* Supplies and references
+* ------------------------------------------------------------------------------
+vavdd      avdd     0  {vdd}
+vdvdd      dvdd     0  {dvdd}
+vref_src   vref_in  0  {vref}
+vcm_src    vcm_in   0  {vcm}
+rref_vref  vref_in  vref  {rref}
+rref_vcm   vcm_in   vcm   {rref}
+
+* ------------------------------------------------------------------------------
+* Inputs
+* ------------------------------------------------------------------------------
+* The first sample puts the p plate at 0 V and the n plate at 1 V. The
+* sources then swap while the switches hold, so the second sample is a
+* full-scale step of 1 V on each side.
+vinp_src   inp_src  0  pwl(0 0 60n 0 60.1n 1)
+vinn_src   inn_src  0  pwl(0 1 60n 1 60.1n 0)
+rsource_p  inp_src  inp  {rsource}
+rsource_n  inn_src  inn  {rsource}
+
+* ------------------------------------------------------------------------------
+* Digital inputs through kit buffers
+* ------------------------------------------------------------------------------
+* Sample is high for 38 ns each time, the window that the frame leaves.
+vsample_src sample_in 0 pwl(0 0 2n 0 2.1n {dvdd} 40n {dvdd} 40.1n 0
++                           100n 0 100.1n {dvdd} 138n {dvdd} 138.1n 0)
+xbuf_sample sample sample_in dvdd 0 sg13g2_buf_2
+
+vprobe_src  probe_in_sample 0 pwl(0 0 150n 0 150.1n {dvdd} 640n {dvdd} 640.1n 0)
+xbuf_probe  probe_sample probe_in_sample dvdd 0 sg13g2_buf_1
+
+* every en stays low, so the drivers hold the bottom plates at VCM
+vlow_src    low_in 0 0
+xbuf_low    low low_in dvdd 0 sg13g2_buf_1
+
+* ------------------------------------------------------------------------------
+* Positive side
+* ------------------------------------------------------------------------------
+xswitch_p   inp topp sample avdd 0 vcm bootstrap_switch
+xarray_p    topp bp6 bp5 bp4 bp3 bp2 bp1 bp0 0 cdac
+xdrive_p6   bp6 low low vref vcm avdd 0 dac_driver size=64
+xdrive_p5   bp5 low low vref vcm avdd 0 dac_driver size=32
+xdrive_p4   bp4 low low vref vcm avdd 0 dac_driver size=16
+xdrive_p3   bp3 low low vref vcm avdd 0 dac_driver size=8
+xdrive_p2   bp2 low low vref vcm avdd 0 dac_driver size=4
+xdrive_p1   bp1 low low vref vcm avdd 0 dac_driver size=2
+xdrive_p0   bp0 low low vref vcm avdd 0 dac_driver size=1
+* comparator input and TEST short, estimate from their budgets (15 + 2 fF)
+cload_p     topp 0 17f
+
+* ------------------------------------------------------------------------------
+* Negative side
+* ------------------------------------------------------------------------------
+xswitch_n   inn topn sample avdd 0 vcm bootstrap_switch
+xarray_n    topn bn6 bn5 bn4 bn3 bn2 bn1 bn0 0 cdac
+xdrive_n6   bn6 low low vref vcm avdd 0 dac_driver size=64
+xdrive_n5   bn5 low low vref vcm avdd 0 dac_driver size=32
+xdrive_n4   bn4 low low vref vcm avdd 0 dac_driver size=16
+xdrive_n3   bn3 low low vref vcm avdd 0 dac_driver size=8
+xdrive_n2   bn2 low low vref vcm avdd 0 dac_driver size=4
+xdrive_n1   bn1 low low vref vcm avdd 0 dac_driver size=2
+xdrive_n0   bn0 low low vref vcm avdd 0 dac_driver size=1
+cload_n     topn 0 17f
+
+* ------------------------------------------------------------------------------
+* On-resistance probe
+* ------------------------------------------------------------------------------
+* A third switch tracks a slow ramp with its top held 20 mV above the input,
+* so its current gives the on-resistance from 0 to 1 V.
+vprobe_in   probe_in  0 pwl(0 0 200n 0 600n 0.98)
+vprobe_top  probe_top 0 pwl(0 0.02 200n 0.02 600n 1.0)
+xswitch_probe probe_in probe_top probe_sample avdd 0 vcm bootstrap_switch
+
+* ------------------------------------------------------------------------------
+* Hold leakage probes
+* ------------------------------------------------------------------------------
+* Two held switches see input code 1 while their top plates follow the ideal
+* conversion towards VCM, one capacitor move every 20 ns. The charge taken
+* through each is the leakage that the array would integrate over 150 ns.
+* Each top returns to its start at 350 ns, so the charge of the switch's own
+* capacitance cancels and only the leakage is left in the integral.
+vleak_inp   leak_inp  0 0.00586
+vleak_inn   leak_inn  0 0.99414
+vleak_topp  leak_topp 0 pwl(0 0.00586 220n 0.00586 221n 0.25586 240n 0.25586 241n 0.38086
++                           260n 0.38086 261n 0.44336 280n 0.44336 281n 0.47461
++                           300n 0.47461 301n 0.49023 320n 0.49023 321n 0.49805
++                           340n 0.49805 341n 0.50195 350n 0.50195 351n 0.00586)
+vleak_topn  leak_topn 0 pwl(0 0.99414 220n 0.99414 221n 0.74414 240n 0.74414 241n 0.61914
++                           260n 0.61914 261n 0.55664 280n 0.55664 281n 0.52539
++                           300n 0.52539 301n 0.50977 320n 0.50977 321n 0.50195
++                           340n 0.50195 341n 0.49805 350n 0.49805 351n 0.99414)
+xleak_p     leak_inp leak_topp low avdd 0 vcm bootstrap_switch
+xleak_n     leak_inn leak_topn low avdd 0 vcm bootstrap_switch
+
+.csparam lsb_v={2*vref/256}
+.csparam half_dvdd={dvdd/2}
+
+.control
+set num_threads=1
+tran 20p 650n
+
+* ------------------------------------------------------------------------------
+* Settling at the end of the window
+* ------------------------------------------------------------------------------
+let lsb = lsb_v
+meas tran t_open when v(sample)=$&half_dvdd td=120n fall=1
+let error = (v(topp) - v(topn)) - (v(inp_src) - v(inn_src))
+meas tran error_end find error at=t_open
+let settle_lsb = abs(error_end)/lsb
+print settle_lsb
+
+* ------------------------------------------------------------------------------
+* On-resistance over the input range
+* ------------------------------------------------------------------------------
+let ron = 0.02/abs(i(vprobe_top))
+meas tran ron_ohm max ron from=210n to=600n
+print ron_ohm
+
+* ------------------------------------------------------------------------------
+* Stress
+* ------------------------------------------------------------------------------
+define pairmax(a, b) (((a) + (b) + abs((a) - (b)))/2)
+define worst(d, g, s) pairmax(pairmax(vecmax(abs(g - s)), vecmax(abs(g - d))), vecmax(abs(d - s)))
+let stress_v = 0
+let pass_count = 0
+foreach name xswitch_p xswitch_probe
+  let pass_count = pass_count + 1
+  if pass_count = 1
+    let vin = v(inp)
+    let top = v(topp)
+    let smp = v(sample)
+  else
+    let vin = v(probe_in)
+    let top = v(probe_top)
+    let smp = v(probe_sample)
+  end
+  let vdd_a   = v(avdd)
+  let gnd     = 0*vdd_a
+  let common  = v(vcm)
+  let hold    = v({$name}.hold)
+  let track   = v({$name}.track)
+  let middle  = v({$name}.middle)
+  let gate    = v({$name}.gate)
+  let btop    = v({$name}.boost_top)
+  let bbottom = v({$name}.boost_bottom)
+  let pass    = v({$name}.pass_gate)
+  let casc    = v({$name}.cascode)
+  let stress_v = pairmax(stress_v, worst(hold, smp, gnd))
+  let stress_v = pairmax(stress_v, worst(hold, smp, vdd_a))
+  let stress_v = pairmax(stress_v, worst(track, hold, gnd))
+  let stress_v = pairmax(stress_v, worst(track, hold, vdd_a))
+  let stress_v = pairmax(stress_v, worst(middle, gate, vin))
+  let stress_v = pairmax(stress_v, worst(top, gate, middle))
+  let stress_v = pairmax(stress_v, worst(middle, hold, common))
+  let stress_v = pairmax(stress_v, worst(bbottom, hold, gnd))
+  let stress_v = pairmax(stress_v, worst(bbottom, gate, vin))
+  let stress_v = pairmax(stress_v, worst(btop, gate, vdd_a))
+  let stress_v = pairmax(stress_v, worst(gate, pass, btop))
+  let stress_v = pairmax(stress_v, worst(pass, track, vdd_a))
+  let stress_v = pairmax(stress_v, worst(pass, track, bbottom))
+  let stress_v = pairmax(stress_v, worst(pass, gate, bbottom))
+  let stress_v = pairmax(stress_v, worst(gate, vdd_a, casc))
+  let stress_v = pairmax(stress_v, worst(casc, hold, gnd))
+end
+print stress_v
+
+* ------------------------------------------------------------------------------
+* Hold leakage over 150 ns
+* ------------------------------------------------------------------------------
+* The array's capacitance comes from the charge of the second sample.
+meas tran charge_p integ i(vinp_src) from=99n to=t_open
+meas tran top_start find v(topp) at=99n
+meas tran top_end find v(topp) at=t_open
+let array_f = abs(charge_p/(top_end - top_start))
+meas tran leak_qp integ i(vleak_topp) from=200n to=352n
+meas tran leak_qn integ i(vleak_topn) from=200n to=352n
+let leak_lsb = abs((leak_qp - leak_qn)/array_f)/lsb
+print array_f
+print leak_lsb
+.endc
+
+.end

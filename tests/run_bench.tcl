@@ -1,0 +1,25 @@
+# ------------------------------------------------------------------------------
+# run_bench.tcl   One project bench at one corner, and its log
+# ------------------------------------------------------------------------------
+
+# Runs BENCH at CORNER through signoff sim and returns the lines that the
+# bench's command printed. A failed run is an error.
+proc run_bench {bench corner} {
+    set root [file dirname [file dirname [file normalize [info script]]]]
+    set out [file join $root build bench_$bench]
+    set status [catch {
+        exec signoff sim [file join $root signoff gyrtrimsar.toml] $bench --corner $corner -j 1 --out $out 2>@1
+    } summary]
+    puts $summary
+    set log [file join $out spec $bench $corner command.log]
+    if {![file exists $log]} {
+        error "run_bench: $bench at $corner left no log at $log"
+    }
+    if {$status} {
+        error "run_bench: $bench at $corner failed; see $log"
+    }
+    set channel [open $log]
+    set lines [split [read $channel] "\n"]
+    close $channel
+    return $lines
+}

@@ -1,0 +1,232 @@
+# ------------------------------------------------------------------------------
+# tester.test.tcl   Trim search, run file and bench figures
+# ------------------------------------------------------------------------------
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests harness.tcl]
+source [file join $root tester tester.tcl]
+source [file join $root tester measure.tcl]
+
+# Behavioural comparator
+# Trip point in mV at code c: offset + step (c - 16); test mode lowers it by
+# half a step. Votes are noise-free.
+namespace eval model {
+    variable offset 0.0
+    variable step 2.4
+    variable code 16
+    variable test 0
+    variable calls 0
+}
+
+proc model::trip {code test} {
+    variable offset
+    variable step
+    return [expr {$offset + $step * ($code - 16) - ($test ? 0.5 * $step : 0.0)}]
+}
+
+proc model::device {command args} {
+    variable code
+    variable test
+    variable calls
+    switch -- $command {
+        test   { set test [lindex $args 0] }
+        trim   { set code [lindex $args 0] }
+        settle { }
+        votes  {
+            incr calls
+            set decision [expr {[trip $code $test] < 0.0 ? 1 : 0}]
+            return [lrepeat 7 $decision]
+        }
+        default { error "model: unknown command $command" }
+    }
+    return ""
+}
+
+proc model::run {offset {runfile ""}} {
+    set model::offset $offset
+    set model::calls 0
+    if {$runfile eq ""} {
+        set runfile [file join [temporary] run.txt]
+    }
+    return [tester::trim model::device $runfile]
+}
+
+proc temporary {} {
+    set folder [file join $::root build tests tester]
+    file mkdir $folder
+    return $folder
+}
+
+# Search cancels known offsets
+foreach offset {-21.7 -9.3 -1.1 0.0 0.4 5.55 17.9 33.0} {
+    harness::case "search cancels $offset mV" {
+        set code [model::run $offset]
+        set residual [model::trip $code 0]
+        harness::expect {abs($residual) <= 0.5 * $model::step + 1e-9} "code $code leaves $residual mV"
+        harness::expect {$model::calls == 5} "$model::calls search steps"
+        harness::expect {$model::test == 0} "TEST left high"
+    }
+}
+
+# Offset 0.1 mV inside a step boundary
+# The boundary between codes 18 and 19 lies where trip(18) = -trip(19).
+foreach side {-0.1 0.1} {
+    harness::case "boundary case, $side mV inside" {
+        set boundary [expr {-$model::step * 2.5}]
+        set offset [expr {$boundary + $side}]
+        set code [model::run $offset]
+        set expected [expr {$side < 0 ? 19 : 18}]
+        harness::expect {$code == $expected} "code $code, nearest is $expected"
+    }
+}
+
+# Offsets beyond the range end at the rails
+harness::case "search saturates high" {
+    harness::expect {[model::run -80.0] == 31} "not code 31"
+}
+harness::case "search saturates low" {
+    harness::expect {[model::run 80.0] == 0} "not code 0"
+}
+
+# Majority of seven
+harness::case "majority of mixed votes" {
+    set pattern {1 0 1 1 0 0 1}
+    proc mixed {command args} {
+        if {$command eq "votes"} { return $::pattern }
+        return ""
+    }
+    lassign [tester::search mixed] code record
+    harness::expect {$code == 31} "four of seven ones gave $code"
+    set pattern {0 1 0 0 1 1 0}
+    lassign [tester::search mixed] code record
+    harness::expect {$code == 0} "three of seven ones gave $code"
+}
+
+harness::case "wrong vote count fails" {
+    proc short {command args} {
+        if {$command eq "votes"} { return {1 1 1 1 1 1} }
+        return ""
+    }
+    harness::rejects "*expected 7 votes*" { tester::search short }
+}
+
+# Run files
+harness::case "run file round trip" {
+    set runfile [file join [temporary] round.txt]
+    set code [model::run 7.3 $runfile]
+    harness::expect {[tester::read_run $runfile] == $code} "read back differs"
+}
+
+harness::case "missing run file" {
+    harness::rejects "*no trim run file*" { tester::read_run [file join [temporary] absent.txt] }
+}
+
+proc garble {name from to} {
+    set runfile [file join [temporary] round.txt]
+    model::run 7.3 $runfile
+    set channel [open $runfile]
+    set text [read $channel]
+    close $channel
+    set text [regsub -- $from $text $to]
+    set garbled [file join [temporary] $name.txt]
+    set channel [open $garbled w]
+    puts -nonewline $channel $text
+    close $channel
+    return $garbled
+}
+
+foreach {name from to} {
+    header    {^gyrtrimsar trim run 1}  {gyrtrimsar trim run 2}
+    truncated {end\n$}                  {}
+    code      {code (\d+)}              {code 99}
+    vote      {votes 0}                 {votes 1}
+    keep      {keep 1}                  {keep 0}
+    junk      {\ncode}                  "\nnoise here\ncode"
+    order     {step 4}                  {step 3}
+    empty     {(?s).*}                  {}
+} {
+    harness::case "garbled run file: $name" {
+        harness::rejects "*run file*" [list tester::read_run [garble $name $from $to]]
+    }
+}
+
+# Trip point bisection
+proc fixed_trip {trip vid} { expr {$vid > $trip ? 1 : 0} }
+
+foreach trip {3.17 -7.5 0.004} {
+    harness::case "bisection finds $trip mV" {
+        set found [measure::trip [list fixed_trip $trip] -60.0 60.0 16]
+        harness::near $found $trip 0.005 "trip point"
+    }
+}
+
+harness::case "bisection rejects a bracket without the trip point" {
+    harness::rejects "*outside*" { measure::trip [list fixed_trip 70.0] -60.0 60.0 10 }
+}
+
+harness::case "bisection rejects a reversed sign" {
+    harness::rejects "*outside*" { measure::trip {apply {vid {expr {$vid < 1.0}}}} -60.0 60.0 10 }
+}
+
+# Trim figures, unequal shifts in both orders
+harness::case "span takes the shift to code 0 when smaller" {
+    set figures [measure::trim_figures -20.0 5.0 40.0]
+    harness::near [dict get $figures span_mv] 25.0 1e-9 "span"
+    harness::near [dict get $figures cover_mv] 20.0 1e-9 "cover"
+    harness::near [dict get $figures step_mv] [expr {60.0 / 31}] 1e-9 "step"
+}
+harness::case "span takes the shift to code 31 when smaller" {
+    set figures [measure::trim_figures -40.0 -5.0 20.0]
+    harness::near [dict get $figures span_mv] 25.0 1e-9 "span"
+    harness::near [dict get $figures cover_mv] 20.0 1e-9 "cover"
+}
+harness::case "cover is negative when zero lies outside" {
+    set figures [measure::trim_figures 3.0 30.0 60.0]
+    harness::near [dict get $figures cover_mv] -3.0 1e-9 "cover"
+}
+harness::case "trim figures reject a missing trip point" {
+    harness::rejects "*not a number*" { measure::trim_figures -20.0 {} 30.0 }
+}
+
+# Code error, worst in both orders
+harness::case "code error picks the worst, first" {
+    harness::expect {[measure::code_error {3 10 20} {1 10 21}] == 2} "not 2"
+}
+harness::case "code error picks the worst, last" {
+    harness::expect {[measure::code_error {1 10 24} {1 11 21}] == 3} "not 3"
+}
+harness::case "code error rejects a garbled code" {
+    harness::rejects "*not a whole number*" { measure::code_error {1 x} {1 2} }
+    harness::rejects "*codes against*" { measure::code_error {1 2} {1} }
+}
+harness::case "code from levels, highest bit first" {
+    harness::expect {[measure::code_of {1.2 0 0 0 0 0 0 1.1} 0.6] == 129} "not 129"
+    harness::rejects "*not a number*" { measure::code_of {1.2 nan?} 0.6 }
+}
+
+# Power, returned charge counts as zero
+harness::case "power of known charges" {
+    # 1.2 V x 100 pC and 1.0 V x 50 pC over 1 us
+    set power [measure::power_uw {{1.2 100e-12} {1.0 50e-12}} 1e-6]
+    harness::near $power 170.0 1e-6 "power"
+}
+harness::case "returned charge is no credit" {
+    set power [measure::power_uw {{1.2 100e-12} {0.5 -80e-12}} 1e-6]
+    harness::near $power 120.0 1e-6 "power"
+}
+harness::case "power rejects garbled input" {
+    harness::rejects "*volts and charge*" { measure::power_uw {{1.2}} 1e-6 }
+    harness::rejects "*window*" { measure::power_uw {{1.2 1e-12}} 0 }
+}
+
+# Vote noise
+harness::case "seeded noise repeats and has its sigma" {
+    set first [measure::gaussian 11 2000 0.3]
+    set second [measure::gaussian 11 2000 0.3]
+    harness::expect {$first eq $second} "same seed gave other samples"
+    set sum 0.0
+    foreach sample $first { set sum [expr {$sum + $sample * $sample}] }
+    harness::near [expr {sqrt($sum / 2000)}] 0.3 0.03 "sigma"
+}
+
+harness::finish
