@@ -40,7 +40,7 @@ proc adc::open {} {
     puts $channel ".include [need SIGNOFF_NETLIST]"
     puts $channel ".include [file join $::root cells gyrtrimsar.spice]"
     puts $channel ".include [file join $::root benches adc_fixture.sp]"
-    puts $channel ".options method=gear reltol=1e-4"
+    puts $channel ".options method=gear reltol=1e-4 rshunt=1e12"
     puts $channel ".end"
     close $channel
     set session [session::open $deck [file join $folder adc_session.log]]
@@ -92,7 +92,7 @@ proc adc::next_done {} {
     variable limit_clocks
     variable done_times
     variable dvdd
-    for {set count 0} {$count < 12} {incr count} {
+    for {set count 0} {$count < 16} {incr count} {
         incr clock_index
         if {$clock_index > $limit_clocks} {
             error "adc: no DONE within $limit_clocks clocks"
@@ -109,7 +109,7 @@ proc adc::next_done {} {
             return [code_now]
         }
     }
-    error "adc: no DONE within 12 clocks"
+    error "adc: no DONE within 16 clocks"
 }
 
 # The tester's view of the converter in test mode

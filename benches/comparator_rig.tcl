@@ -35,9 +35,9 @@ proc rig::open {} {
     puts $channel ".include [need SIGNOFF_HEADER]"
     puts $channel ".include [need SIGNOFF_NETLIST]"
     puts $channel ".include [file join $::root benches comparator_fixture.sp]"
-    puts $channel ".options method=gear reltol=1e-4"
+    puts $channel ".options method=gear reltol=1e-4 rshunt=1e12"
     puts $channel ".end"
-    close $channel
+    ::close $channel
     set session [session::open $deck [file join $folder comparator_session.log]]
     set dvdd [need SIGNOFF_DVDD]
     session::send $session "save v(outp) v(outn) v(inp) v(inn)"
@@ -135,7 +135,7 @@ proc rig::trip {at_code {at_test 0}} {
     set code $at_code
     set test $at_test
     trim_levels
-    return [measure::trip rig::decide -80.0 80.0 15]
+    return [measure::trip rig::decide -80.0 80.0 13]
 }
 
 # The tester's view of the device

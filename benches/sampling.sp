@@ -120,6 +120,11 @@ meas tran error_end find error at=t_open
 let settle_lsb = abs(error_end)/lsb
 print settle_lsb
 
+* held error, with charge injection, 5 ns after the switch opens
+meas tran error_held find error at=143n
+let held_lsb = abs(error_held)/lsb
+print held_lsb
+
 * ------------------------------------------------------------------------------
 * On-resistance over the input range
 * ------------------------------------------------------------------------------
@@ -149,29 +154,52 @@ foreach name xswitch_p xswitch_probe
   let gnd     = 0*vdd_a
   let common  = v(vcm)
   let hold    = v({$name}.hold)
-  let track   = v({$name}.track)
+  let close_n = v({$name}.close_n)
+  let close_p = v({$name}.close_p)
+  let late    = v({$name}.close_late)
+  let ground  = v({$name}.ground)
+  let shunt   = v({$name}.shunt_on)
   let middle  = v({$name}.middle)
   let gate    = v({$name}.gate)
   let btop    = v({$name}.boost_top)
   let bbottom = v({$name}.boost_bottom)
   let pass    = v({$name}.pass_gate)
   let casc    = v({$name}.cascode)
+  let cmid    = v({$name}.close_mid)
+  let gmid    = v({$name}.ground_mid)
+  let smid    = v({$name}.shunt_mid)
   let stress_v = pairmax(stress_v, worst(hold, smp, gnd))
   let stress_v = pairmax(stress_v, worst(hold, smp, vdd_a))
-  let stress_v = pairmax(stress_v, worst(track, hold, gnd))
-  let stress_v = pairmax(stress_v, worst(track, hold, vdd_a))
+  let stress_v = pairmax(stress_v, worst(close_n, hold, gnd))
+  let stress_v = pairmax(stress_v, worst(close_n, ground, gnd))
+  let stress_v = pairmax(stress_v, worst(cmid, hold, vdd_a))
+  let stress_v = pairmax(stress_v, worst(close_n, ground, cmid))
+  let stress_v = pairmax(stress_v, worst(close_p, close_n, gnd))
+  let stress_v = pairmax(stress_v, worst(close_p, close_n, vdd_a))
+  let stress_v = pairmax(stress_v, worst(late, close_p, gnd))
+  let stress_v = pairmax(stress_v, worst(late, close_p, vdd_a))
+  let stress_v = pairmax(stress_v, worst(ground, smp, gnd))
+  let stress_v = pairmax(stress_v, worst(ground, late, gnd))
+  let stress_v = pairmax(stress_v, worst(gmid, smp, vdd_a))
+  let stress_v = pairmax(stress_v, worst(ground, late, gmid))
+  let stress_v = pairmax(stress_v, worst(shunt, smp, gnd))
+  let stress_v = pairmax(stress_v, worst(shunt, casc, gnd))
+  let stress_v = pairmax(stress_v, worst(smid, smp, vdd_a))
+  let stress_v = pairmax(stress_v, worst(shunt, casc, smid))
   let stress_v = pairmax(stress_v, worst(middle, gate, vin))
   let stress_v = pairmax(stress_v, worst(top, gate, middle))
-  let stress_v = pairmax(stress_v, worst(middle, hold, common))
-  let stress_v = pairmax(stress_v, worst(bbottom, hold, gnd))
-  let stress_v = pairmax(stress_v, worst(bbottom, gate, vin))
+  let stress_v = pairmax(stress_v, worst(middle, shunt, common))
+  let stress_v = pairmax(stress_v, worst(bbottom, ground, gnd))
+  let stress_v = pairmax(stress_v, worst(bbottom, close_n, vin))
+  let stress_v = pairmax(stress_v, worst(bbottom, close_p, vin))
   let stress_v = pairmax(stress_v, worst(btop, gate, vdd_a))
   let stress_v = pairmax(stress_v, worst(gate, pass, btop))
-  let stress_v = pairmax(stress_v, worst(pass, track, vdd_a))
-  let stress_v = pairmax(stress_v, worst(pass, track, bbottom))
-  let stress_v = pairmax(stress_v, worst(pass, gate, bbottom))
+  let stress_v = pairmax(stress_v, worst(pass, close_n, vdd_a))
+  let stress_v = pairmax(stress_v, worst(pass, close_n, bbottom))
+  let stress_v = pairmax(stress_v, worst(pass, close_p, bbottom))
   let stress_v = pairmax(stress_v, worst(gate, vdd_a, casc))
-  let stress_v = pairmax(stress_v, worst(casc, hold, gnd))
+  let stress_v = pairmax(stress_v, worst(casc, ground, gnd))
+  let stress_v = pairmax(stress_v, worst(casc, ground, vdd_a))
 end
 print stress_v
 

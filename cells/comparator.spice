@@ -10,6 +10,8 @@
 
 xmbias  pbias pbias avdd  avdd sg13_lv_pmos w=2u   l=1u    ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 xrbias  pbias vss   vss        rppd         w=0.5u l=400u
+xcbias1 pbias avdd  cap_cmim w=10u l=10u
+xcbias2 pbias avdd  cap_cmim w=10u l=10u
 
 * ------------------------------------------------------------------------------
 * Clock and control buffers
@@ -62,8 +64,8 @@ xmcs    tail  pbias avdd  avdd sg13_lv_pmos w=16u  l=1u    ng=8 as=3.64p ad=3.04
 xmsw    com   clkd  tail  avdd sg13_lv_pmos w=8u   l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
 * input pair
-xminp   intp  inp   com   com  sg13_lv_pmos w=20u  l=0.26u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xminn   intn  inn   com   com  sg13_lv_pmos w=20u  l=0.26u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xminp   intp  inp   com   com  sg13_lv_pmos w=20u l=0.26u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xminn   intn  inn   com   com  sg13_lv_pmos w=20u l=0.26u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 
 * cross-coupled pairs
 xmlpp   latp  latn  intp  com  sg13_lv_pmos w=4u   l=0.2u  ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u

@@ -23,13 +23,15 @@ module sar_logic (
   logic [7:0] result;
 
   // Reset release
+  // A single stage keeps within the storage budget. reset should therefore
+  // be released from the clk domain, away from a rising edge.
   always_ff @(posedge clk or posedge reset)
     if (reset) reset_n <= 1'b0;
     else       reset_n <= 1'b1;
 
   // Frame sequencer
-  // phase is a thermometer: phase[k] is high from clock k to the end of the
-  // frame, so each capacitor enable is one stage of it.
+  // phase is a thermometer in which phase[k] is high from clock k to the end
+  // of the frame. Stages 3 to 9 give the capacitor enables directly.
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       phase <= '0;
@@ -39,7 +41,7 @@ module sar_logic (
     end
 
   // Sampling and comparator clock
-  // phase[2] changes only while clk is high, so the OR below cannot glitch.
+  // The OR cannot glitch because phase[2] only changes while clk is high.
   assign sample  = phase[0] & ~phase[2] & ~test;
   assign cmp_clk = clk | ~phase[2];
 
@@ -61,9 +63,11 @@ module sar_logic (
     if (!reset_n) done <= 1'b0;
     else          done <= phase[9];
 
-  // The code latches are open in the high half of the clock after the last
-  // decision. decision must hold through it, which the comparator's SR stage
-  // does while its clock is high.
+  // Result latches
+  // The clock gate and the latches are kit cells, because synthesis builds a
+  // latch with reset from a plain latch and gates. The latches are open in
+  // the high half of the clock after the last decision, so decision must hold
+  // through it. The comparator's SR stage does while cmp_clk is high.
   sg13g2_lgcp_1 load_gate (
     .GCLK (load_clk),
     .CLK  (clk),

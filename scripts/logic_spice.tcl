@@ -3,10 +3,11 @@
 # logic_spice.tcl    Gate netlist of sar_logic to a SPICE subcircuit
 # ==============================================================================
 
+# Usage: tclsh scripts/logic_spice.tcl ?VERILOG? ?SPICE?
+
 set root    [file dirname [file dirname [file normalize [info script]]]]
-set verilog $root/build/logic/sar_logic.v
-set kit     $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-set spice   $root/build/logic/sar_logic.spice
+set verilog [lindex [concat $argv $root/build/logic/sar_logic.v] 0]
+set spice   [lindex [concat [lrange $argv 1 1] $root/build/logic/sar_logic.spice] 0]
 
 set ports {
   clk start reset test decision sample cmp_clk
@@ -22,6 +23,9 @@ proc fail {message} {
   puts stderr "logic_spice: $message"
   exit 1
 }
+
+# A failed run leaves no netlist behind, so a stale one is never simulated.
+file delete $spice
 
 proc read_text {path} {
   if {![file readable $path]} { fail "cannot read $path" }
@@ -46,6 +50,8 @@ proc node {name} {
 }
 
 # Kit pin orders
+if {![info exists ::env(PDK_ROOT)]} { fail "PDK_ROOT is not set" }
+set kit $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 set cell_pins [dict create]
 set kit_text [string map [list "\n+" " "] [read_text $kit]]
 foreach line [split $kit_text \n] {
@@ -120,8 +126,8 @@ if {[string trim $rest " \t\n;"] ne ""} {
 
 # Write
 set handle [open $spice w]
-puts $handle "* sar_logic transistor view, generated from build/logic/sar_logic.v"
-puts $handle "* by scripts/logic_spice.tcl. Kit cells are included by the simulating deck."
+puts $handle "* sar_logic transistor view, written by scripts/logic_spice.tcl from"
+puts $handle "* [file tail $verilog]. Kit cells are included by the simulating deck."
 foreach type [lsort [dict keys $count]] {
   puts $handle [format "* %-18s %3d" $type [dict get $count $type]]
 }

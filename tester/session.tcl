@@ -89,13 +89,19 @@ proc session::measure {handle name definition} {
 
 proc session::close {handle} {
     set channel [dict get $handle channel]
-    catch {puts $channel quit}
-    catch {flush $channel}
+    puts $channel quit
+    flush $channel
+    # drain to the end, since ngspice writes as it quits
+    while {[gets $channel line] >= 0} {
+        if {[dict get $handle log] ne ""} {
+            puts [dict get $handle log] $line
+        }
+    }
     set status [catch {::close $channel} message]
     if {[dict get $handle log] ne ""} {
         ::close [dict get $handle log]
     }
-    if {$status && ![string match "*child process exited abnormally*" $message] && $message ne ""} {
+    if {$status} {
         error "session: ngspice closed with: $message"
     }
 }
