@@ -40,7 +40,7 @@ proc adc::open {} {
     puts $channel ".include [need SIGNOFF_NETLIST]"
     puts $channel ".include [file join $::root cells gyrtrimsar.spice]"
     puts $channel ".include [file join $::root benches adc_fixture.sp]"
-    puts $channel ".options method=gear reltol=1e-4 rshunt=1e12"
+    puts $channel ".options method=gear reltol=1e-3 rshunt=1e12"
     puts $channel ".end"
     close $channel
     set session [session::open $deck [file join $folder adc_session.log]]
@@ -100,7 +100,7 @@ proc adc::next_done {} {
         set at [expr {$first_clock + ($clock_index - 1) * $period + 0.5 * $period}]
         session::send $session "stop when time = [format %.5e $at]"
         if {$clock_index == 1} {
-            session::send $session "tran 50p [format %.5e [expr {$limit_clocks * $period}]] 0 100p"
+            session::send $session "tran 1n [format %.5e [expr {$limit_clocks * $period}]]"
         } else {
             session::send $session "resume"
         }
@@ -192,7 +192,7 @@ set window_from [expr {$start_1 + $adc::frame}]
 set window_to [expr {$start_1 + 9 * $adc::frame}]
 set stop [expr {$window_to + 20e-9}]
 session::send $adc::session "save v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(done) i(vavdd) i(vdvdd) i(vvref) i(vvcm)"
-session::send $adc::session "tran 50p [format %.5e $stop] 0 100p"
+session::send $adc::session "tran 1n [format %.5e $stop]"
 
 set codes {}
 set dones 0

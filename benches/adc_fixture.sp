@@ -17,8 +17,11 @@ rvcm     vcm_a    vcm      {rref}
 *-------------------------------------------------------------------------------
 * Inputs through the source impedance
 *-------------------------------------------------------------------------------
-vinp     vinp_a   0        pwl(0 {vcm} 1n {vcm})
-vinn     vinn_a   0        pwl(0 {vcm} 1n {vcm})
+* The trim search runs with VINP at 1 V and VINN at 0 V. If test mode still
+* sampled the pins, its votes would follow the input and the code found would
+* sit at an end of the range.
+vinp     vinp_a   0        pwl(0 {vcm + 0.5} 1n {vcm + 0.5})
+vinn     vinn_a   0        pwl(0 {vcm - 0.5} 1n {vcm - 0.5})
 rinp     vinp_a   vinp     {rsource}
 rinn     vinn_a   vinn     {rsource}
 

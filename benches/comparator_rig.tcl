@@ -122,10 +122,12 @@ proc rig::cycles {count} {
     return $decisions
 }
 
+# The first decision after the operating point sits about 3 mV off at the
+# end codes, so the second of two equal cycles is the one read.
 proc rig::decide {vid_mv} {
     input $vid_mv
-    noise {0 0}
-    return [lindex [cycles 1] 0]
+    noise {0 0 0}
+    return [lindex [cycles 2] 1]
 }
 
 # Trip point at a code, TEST as given, noise off

@@ -75,10 +75,12 @@ cwon    outn   0      3f
 * Search and measurement
 * ==============================================================================
 
-* For trim codes 0 and 31 the trip point is found by a 15-step bisection over
-* single decisions from reset (+-80 mV, about 5 uV). Each side is then measured
-* 0.5 mV beyond it, after a full-scale decision of the other sign. A wrong or
-* missing decision is reported as 99 ns.
+* The first decision after the operating point trips up to 3 mV away from a
+* decision that follows another one, so each side's trip point is found in the
+* same sequence that is timed: a full-scale decision of the other sign at 2 ns,
+* then the decision at tfall. A coarse bisection over first decisions (12
+* steps over +-80 mV) centres an 8-step search over +-6 mV (about 50 uV).
+* A wrong or missing decision is reported as 99 ns.
 .control
 set worst = 0
 set worsttrip = 0
@@ -87,12 +89,12 @@ foreach code 0 31
   alterparam tfall = 70n
   set low = -0.08
   set high = 0.08
-  repeat 15
+  repeat 12
     let middle = ($low + $high)/2
     alterparam vfirst = $&middle
     alterparam vsecond = $&middle
     reset
-    tran 10p 16n
+    tran 10p 9.5n 0 50p
     let last = length(time) - 1
     if v(outp)[last] gt v(outn)[last]
       set high = "$&middle"
@@ -100,16 +102,35 @@ foreach code 0 31
       set low = "$&middle"
     end
   end
-  let trip = ($low + $high)/2
-  set tripvolt = "$&trip"
+  let coarse = ($low + $high)/2
+  set coarsevolt = "$&coarse"
 
   foreach side 1 -1
     let first = -$side
-    let second = $tripvolt + $side*0.5e-3
     alterparam vfirst = $&first
+    let lowv = $coarsevolt - 0.006
+    let highv = $coarsevolt + 0.006
+    set low = "$&lowv"
+    set high = "$&highv"
+    repeat 8
+      let middle = ($low + $high)/2
+      alterparam vsecond = $&middle
+      reset
+      tran 10p 78n 0 50p
+      let last = length(time) - 1
+      if v(outp)[last] gt v(outn)[last]
+        set high = "$&middle"
+      else
+        set low = "$&middle"
+      end
+    end
+    let trip = ($low + $high)/2
+    set tripvolt = "$&trip"
+
+    let second = $tripvolt + $side*0.5e-3
     alterparam vsecond = $&second
     reset
-    tran 10p 85n
+    tran 10p 85n 0 50p
     let last = length(time) - 1
     let halfv = v(half)[0]
     let halfdv = v(halfd)[0]
@@ -131,9 +152,10 @@ foreach code 0 31
       let delay = hit - edge
     end
     let delayns = delay*1e9
+    let tripmv = $tripvolt*1000
+    echo "* code $code side $side trip $&tripmv mV delay $&delayns ns"
     if delayns gt $worst
       set worst = "$&delayns"
-      let tripmv = $tripvolt*1000
       set worsttrip = "$&tripmv"
     end
   end

@@ -1,5 +1,5 @@
 * ==============================================================================
-* comparator.spice   StrongARM comparator with offset trim
+* comparator.spice   StrongARM comparator with capacitive offset trim
 * ==============================================================================
 
 .subckt comparator inp inn clk trim4 trim3 trim2 trim1 trim0 test outp outn avdd vss vcm
@@ -8,15 +8,18 @@
 * Bias reference
 * ------------------------------------------------------------------------------
 
-xmbias  pbias pbias avdd  avdd sg13_lv_pmos w=2u   l=1u    ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u
-xrbias  pbias vss   vss        rppd         w=0.5u l=400u
-xcbias1 pbias avdd  cap_cmim w=10u l=10u
+* The reference current is set by rppd, not by the pair, so the tail stays in
+* its limit at ff_hot and the trim strength follows n kT/q.
+xmbias  pbias pbias avdd  avdd sg13_lv_pmos w=2u   l=1u    ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u  $ 1/8 of the tail, long for matching
+xrbias  pbias vss   vss        rppd         w=0.5u l=400u                                        $ about 3.5 uA at tt
+xcbias1 pbias avdd  cap_cmim w=10u l=10u                                                         $ holds pbias against the tail's gate kick
 xcbias2 pbias avdd  cap_cmim w=10u l=10u
 
 * ------------------------------------------------------------------------------
 * Clock and control buffers
 * ------------------------------------------------------------------------------
 
+* two inverters: clkd drives the tail switch and four reset devices
 xmck1n  clkb  clk   vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmck1p  clkb  clk   avdd  avdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmck2n  clkd  clkb  vss   vss  sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
@@ -52,7 +55,10 @@ xmt42p  td4   tb4   avdd  avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.2
 * Input short
 * ------------------------------------------------------------------------------
 
-xmshp   inp   testd vcm   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* T-arranged: each plate goes to vcm through its own device, so the middle
+* node is vcm itself and a closed short never couples the plates. Both about
+* 1 fF of junction and overlap on a top plate.
+xmshp   inp   testd vcm   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ about 2 kohm at 0.7 V drive
 xmshn   inn   testd vcm   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ------------------------------------------------------------------------------
@@ -60,20 +66,24 @@ xmshn   inn   testd vcm   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17
 * ------------------------------------------------------------------------------
 
 * tail
-xmcs    tail  pbias avdd  avdd sg13_lv_pmos w=16u  l=1u    ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
-xmsw    com   clkd  tail  avdd sg13_lv_pmos w=8u   l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xmcs    tail  pbias avdd  avdd sg13_lv_pmos w=16u  l=1u    ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u $ 8x the reference, current limit
+xmsw    com   clkd  tail  avdd sg13_lv_pmos w=8u   l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  $ under 50 mV drop
 
-* input pair
+* input pair, n-well on com
+* WL = 5.2 um2 gives 1.4 mV of pair sigma at 2.2 mV um a device, leaving room
+* for the latch within the 1.6 mV target. The length doubles the minimum to
+* cut the short-channel spread.
 xminp   intp  inp   com   com  sg13_lv_pmos w=20u l=0.26u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 xminn   intn  inn   com   com  sg13_lv_pmos w=20u l=0.26u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 
 * cross-coupled pairs
+* lengths above minimum for latch matching, the pair's gain covers the rest
 xmlpp   latp  latn  intp  com  sg13_lv_pmos w=4u   l=0.2u  ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xmlpn   latn  latp  intn  com  sg13_lv_pmos w=4u   l=0.2u  ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xmlnp   latp  latn  vss   vss  sg13_lv_nmos w=2u   l=0.2u  ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmlnn   latn  latp  vss   vss  sg13_lv_nmos w=2u   l=0.2u  ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* reset
+* reset, minimum devices, 10 ns is ample
 xmrip   intp  clkd  vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmrin   intn  clkd  vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmrlp   latp  clkd  vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -83,7 +93,10 @@ xmrln   latn  clkd  vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17
 * Trim arrays
 * ------------------------------------------------------------------------------
 
-* switches
+* far-plate switches
+* Integrating nodes reset to vss, so every far plate is switched to vss by
+* NMOS. An off plate then rides up with its node and its junction stays
+* reverse-biased. Widths follow the unit count to keep one time constant.
 xmsn0   fn0   td0   vss   vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmsn1   fn1   td1   vss   vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmsn2   fn2   td2   vss   vss  sg13_lv_nmos w=0.6u  l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -96,7 +109,7 @@ xmsp3   fp3   tb3   vss   vss  sg13_lv_nmos w=1.2u  l=0.13u ng=1 as=0.408p ad=0.
 xmsp4   fp4   tb4   vss   vss  sg13_lv_nmos w=2.4u  l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 xmsh    fh    testd vss   vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* inn side, c units
+* inn side, c units; a unit is two minimum MIMs in series, about 1 fF
 xcn0a   intn  mn0a  cap_cmim w=1.14u l=1.14u
 xcn0b   mn0a  fn0   cap_cmim w=1.14u l=1.14u
 xcn1a   intn  mn1a  cap_cmim w=1.14u l=1.14u
@@ -224,17 +237,25 @@ xcp4ad  mp4ac fp4   cap_cmim w=1.14u l=1.14u
 xcp4ae  intp  mp4ae cap_cmim w=1.14u l=1.14u
 xcp4af  mp4ae fp4   cap_cmim w=1.14u l=1.14u
 
-* half-step unit
+* half-step unit, switched in only while TEST is high
 xcha    intp  mha   cap_cmim w=1.14u l=1.14u
 xchb    mha   fh    cap_cmim w=1.14u l=1.14u
 
-* wire estimates
+* fixed load on the integrating nodes
+* Sets the trim step. Without it the 1 fF unit gave 3.0 mV a step against
+* about 32 fF of node capacitance, so 6.5 fF more brings the step to 2.45 mV.
+xcfp    intp  vss   cap_cmim w=2u l=2u
+xcfn    intn  vss   cap_cmim w=2u l=2u
+
+* wire estimates, about 20 um of Metal2 each
 cwip    intp  vss   2f
 cwin    intn  vss   2f
 
 * ------------------------------------------------------------------------------
 * SR latch
 * ------------------------------------------------------------------------------
+
+* latp and latn reset low, so NAND gates behind inverters
 
 xmivpn  latpb latp  vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmivpp  latpb latp  avdd  avdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

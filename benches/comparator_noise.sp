@@ -1,0 +1,46 @@
+* comparator_noise.sp   input-referred noise estimate of the comparator
+
+* ==============================================================================
+* Front-end replica
+* ==============================================================================
+
+* The latch has no steady operating point, so the estimate comes from a
+* replica of the bias, tail and input pair (sizes as in comparator.spice)
+* with the integrating nodes held at 0.3 V, midway through integration.
+* The loads are noiseless so that only the devices are counted.
+.param vint = 0.3
+
+vavdd   avdd   0      {vdd}
+vincm   incm   0      {vcm}
+vin     inp    incm   dc 0 ac 1
+einn    inn    incm   inp incm -1
+
+xmbias  pbias  pbias  avdd  avdd sg13_lv_pmos w=2u  l=1u    ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+xrbias  pbias  0      0          rppd         w=0.5u l=400u
+xmcs    com    pbias  avdd  avdd sg13_lv_pmos w=16u l=1u    ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+xminp   intp   inp    com   com  sg13_lv_pmos w=20u l=0.26u ng=4 as=5.3p  ad=3.8p  ps=32.12u pd=21.52u
+xminn   intn   inn    com   com  sg13_lv_pmos w=20u l=0.26u ng=4 as=5.3p  ad=3.8p  ps=32.12u pd=21.52u
+vholdp  holdp  0      {vint}
+vholdn  holdn  0      {vint}
+rloadp  intp   holdp  1k noisy=0
+rloadn  intn   holdn  1k noisy=0
+
+* ==============================================================================
+* Estimate
+* ==============================================================================
+
+* An integrating front end passes white noise through a window of tint, an
+* equivalent bandwidth of 1/(2 tint). tint = 1 ns is the time the integrating
+* nodes take to reach the latch NMOS threshold at tt. The density is read at
+* 100 MHz, above the flicker corner.
+.control
+noise v(intp,intn) vin dec 20 1meg 10g
+setplot noise1
+let tint = 1e-9
+let density = inoise_spectrum[40]
+let microvolts = 1e6*density*sqrt(1/(2*tint))
+echo "* input-referred density at 100 MHz: $&density V/rtHz"
+echo "noise_uv = $&microvolts"
+.endc
+
+.end
