@@ -28,10 +28,13 @@ build/logic/sar_logic.spice: build/logic/sar_logic.v scripts/logic_spice.tcl
 # Generated sources
 # ==============================================================================
 
-# cells/cdac.spice is committed with its generator; it must match a fresh copy
-generated:
+# cells/cdac.spice is committed with its generator; signoff's rebuilt check
+# compares it with the fresh copy, and make generated prints any difference.
+build/generated/cdac.spice: scripts/gen_cdac.tcl
 	@mkdir -p build/generated
-	$(TCLSH) scripts/gen_cdac.tcl build/generated/cdac.spice
+	$(TCLSH) scripts/gen_cdac.tcl $@
+
+generated: build/generated/cdac.spice
 	diff -u cells/cdac.spice build/generated/cdac.spice
 
 # ==============================================================================
@@ -42,7 +45,7 @@ test-tcl:
 	$(TCLSH) tests/tester.test.tcl
 
 test-logic: logic
-	sh tests/logic/run.sh
+	$(TCLSH) tests/logic/run_tests.tcl
 
 # Tester cases on the comparator at tt; listed misses do not fail the build
 test-tester:
@@ -52,10 +55,10 @@ convert: logic
 	$(TCLSH) tests/convert.tcl
 
 pending:
-	@echo "Open items (signoff/pending):"
+	@echo "Open items (signoff/pending), printed in full:"
 	@cat signoff/pending
 
-signoff: logic pending
+signoff: logic build/generated/cdac.spice pending
 	@for config in $(CONFIGS); do \
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \

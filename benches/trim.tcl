@@ -53,11 +53,19 @@ set code [tester::read_run $runfile]
 
 # Figures at the run's temperature and supply, code held
 rig::conditions $env(SIGNOFF_TEMP) $env(SIGNOFF_VDD) $env(SIGNOFF_DVDD)
-set before [rig::trip 16]
-set trip_15 [rig::trip 15]
-set trip_0 [rig::trip 0]
-set trip_31 [rig::trip 31]
-set after [rig::trip $code]
+# Each code's trip point is found once; the found code often repeats one
+# of the four the figures need.
+set trips [dict create]
+foreach at [list 16 15 0 31 $code] {
+    if {![dict exists $trips $at]} {
+        dict set trips $at [rig::trip $at]
+    }
+}
+set before [dict get $trips 16]
+set trip_15 [dict get $trips 15]
+set trip_0 [dict get $trips 0]
+set trip_31 [dict get $trips 31]
+set after [dict get $trips $code]
 set figures [measure::trim_figures $trip_0 $before $trip_31]
 rig::close
 

@@ -1,0 +1,89 @@
+=====================================
+gyrtrimsar Design Notes
+=====================================
+
+Each failure met while building the first circuit is kept here with its
+cause and the fix that the design or its benches now carry. Figures name the
+bench and corner that showed them. All runs are schematic runs.
+
+1. Circuits
+===========
+
+1.1 Floating trim-unit nodes
+----------------------------
+
+The first operating point of the comparator bench did not converge. A trim
+unit is two cap_cmim in series, so the node between them has no DC path to
+any supply. Every comparator deck and session now sets ``rshunt=1e12``, which
+puts 1 Tohm from every node to ground. The current through it is far below
+any junction leakage and moves no figure.
+
+1.2 Trim step too large
+-----------------------
+
+With the 1 fF trim unit against about 32 fF on each integrating node, the
+first cut gave a step of about 3.0 mV at tt (bench decision, trip points at
+codes 0 and 31), above the 2.3 to 2.6 mV that the offset budget allows. The
+step was brought down by a fixed cap_cmim of 2 um by 2 um (about 6.5 fF) on
+each integrating node rather than by a smaller unit, because the unit is
+already two minimum MIMs in series. The decision bench at tt then gave trip
+points of -40.3 mV and +39.9 mV at codes 0 and 31, so a step of 2.59 mV, and
+bench trim at tt (samples 1 and 2 at 27 C) gave 2.44 mV.
+
+1.3 First decision after the operating point
+--------------------------------------------
+
+The first decision that the comparator makes after an operating point trips
+about 3 mV away from every later decision at the end codes (code 0: -48.1 mV
+first, -45.4 mV in a periodic run, before the step fix of section 1.2). A
+larger pbias decoupling capacitor did not change it, so the bias line is not
+the cause. The likely cause is the start level of the common source and its
+n-well after the operating point, which no periodic reset reaches. The circuit
+is left as it is, because in the converter the comparator always fires after
+earlier decisions. The benches now find each trip point in the same sequence
+that they time or use: bench decision precedes each searched decision by a
+full-scale one of the other sign, and the trim rig reads the second of two
+equal cycles.
+
+2. Logic
+========
+
+2.1 First DONE later than planned
+---------------------------------
+
+The whole-circuit bench first gave up waiting for DONE after 12 clocks. Reset
+is released synchronously and the first frame starts one clock later, so the
+first DONE comes 11 to 12 clocks after the reset edge. The bench limit was
+raised to 16 clocks a frame, which is the frame length plus the release.
+
+3. Benches
+==========
+
+3.1 Tester session closed early
+-------------------------------
+
+The ngspice session used by the trim benches was closed by Tcl while ngspice
+still wrote its last lines, and the bench ended with a broken pipe. The session
+now sends ``quit`` and reads the channel to its end before closing it.
+
+3.2 Namespace clash
+-------------------
+
+A procedure named ``close`` in the session and rig namespaces hid Tcl's own
+``close`` for code in those namespaces, so a file was never closed. Both call
+the global command as ``::close``.
+
+3.3 Whole-circuit transient too slow
+------------------------------------
+
+With a maximum time step equal to the print step (``tran 50p``), 130 ns of the
+whole circuit took 119 s of CPU at tt. ngspice's own step control holds every
+edge without that limit, and ``tran 1n`` took 37 s for the same span.
+
+3.4 Time step too small in the conversions
+------------------------------------------
+
+With ``reltol=1e-3`` in the whole-circuit session, the conversion transient
+at tt stopped at 902 ns with "timestep too small" on node vref, at the first
+decision after input 254 was sampled. The kit's MOS models need the gear
+method with ``reltol=1e-4``, which the adc bench now uses.
