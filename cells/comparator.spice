@@ -10,7 +10,7 @@
 
 * The reference current is set by rppd, not by the pair, so the tail stays in
 * its limit at ff_hot and the trim strength follows n kT/q.
-xmbias  pbias pbias avdd  avdd sg13_lv_pmos w=2u   l=1u    ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u  $ 1/8 of the tail, long for matching
+xmbias  pbias pbias avdd  avdd sg13_lv_pmos w=2u   l=1u    ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u  $ 1/16 of the tail, long for matching
 xrbias  pbias vss   vss        rppd         w=0.5u l=400u                                        $ about 3.5 uA at tt
 xcbias1 pbias avdd  cap_cmim w=10u l=10u                                                         $ holds pbias against the tail's gate kick
 xcbias2 pbias avdd  cap_cmim w=10u l=10u
@@ -66,7 +66,7 @@ xmshn   inn   testd vcm   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17
 * ------------------------------------------------------------------------------
 
 * tail
-xmcs    tail  pbias avdd  avdd sg13_lv_pmos w=16u  l=1u    ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u $ 8x the reference, current limit
+xmcs    tail  pbias avdd  avdd sg13_lv_pmos w=32u  l=1u    ng=16 as=7.28p ad=6.08p ps=47.28u pd=38.08u $ 16x the reference, 4.9 ns at ss_cold
 xmsw    com   clkd  tail  avdd sg13_lv_pmos w=8u   l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  $ under 50 mV drop
 
 * input pair, n-well on com
@@ -242,10 +242,10 @@ xcha    intp  mha   cap_cmim w=1.14u l=1.14u
 xchb    mha   fh    cap_cmim w=1.14u l=1.14u
 
 * fixed load on the integrating nodes
-* Sets the trim step. Without it the 1 fF unit gave 3.0 mV a step against
-* about 32 fF of node capacitance, so 6.5 fF more brings the step to 2.45 mV.
-xcfp    intp  vss   cap_cmim w=2u l=2u
-xcfn    intn  vss   cap_cmim w=2u l=2u
+* Sets the trim step, which grows with the tail current as the pair leaves
+* weak inversion. With the 16x tail, 16 fF a node holds the step at 2.6 mV.
+xcfp    intp  vss   cap_cmim w=3.2u l=3.2u
+xcfn    intn  vss   cap_cmim w=3.2u l=3.2u
 
 * wire estimates, about 20 um of Metal2 each
 cwip    intp  vss   2f

@@ -45,6 +45,26 @@ that they time or use: bench decision precedes each searched decision by a
 full-scale one of the other sign, and the trim rig reads the second of two
 equal cycles.
 
+1.4 Decision time at ss_cold
+----------------------------
+
+The first whole sign-off run of bench decision gave 6.90 ns at ss_cold
+against the 6 ns limit (2.65 ns at ff_hot). A transient of the same deck
+showed where the time went. The common source falls to about 0.5 V during
+reset and took about 1.8 ns to climb back to 0.97 V on its own well and the
+pair's gate capacitance, and the integrating nodes then rose at about
+0.2 V/ns. The reference current falls at ss_cold because it follows AVDD
+less one source-gate drop across rppd, so the 8x tail gave too little current
+there. The mirror ratio was raised to 16. A larger tail pushes the pair
+toward moderate inversion and raised the trim step (3.27 mV at tt from trip
+points of -50.7 mV at code 0), so the fixed load on each integrating node grew
+from 2 um to 3.2 um square (about 16 fF) to bring it back. The decks that
+signoff wrote for bench decision, run again with the changed comparator,
+then gave 4.91 ns at ss_cold, 2.27 ns at tt and trip points of -40.4 and
++40.0 mV at tt. Bench trim at tt, 27 C, samples 1 and 2, gave a step of
+2.50 mV. Ratio 12 with a 2.75 um load gave 5.57 ns at ss_cold and was not
+taken, because it left little margin.
+
 2. Logic
 ========
 
