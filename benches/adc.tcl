@@ -160,21 +160,25 @@ session::send $adc::session "delete all"
 session::send $adc::session "destroy all"
 
 # Conversions at the run's temperature and supply
-# Frame 1 after reset is thrown away; input j is applied 2 ns before frame
-# j + 2 samples and read while DONE is high after it.
+# The frame after reset is thrown away, because the comparator's first
+# decision after the operating point trips a few mV off. The first input is
+# on from the start and sampled in the second frame; every later input
+# changes 2 ns before the frame that samples it. Each code is read while
+# DONE is high after its frame.
+# The charge-redistribution nodes float through each frame, so the Newton
+# tolerance of reltol=1e-3 builds up on them as code errors of up to 3 LSB
+# (adc at tt). The search holds the top plates at VCM and runs at 1e-3.
+session::send $adc::session "option reltol=1e-4"
 set adc::test 0
 adc::conditions [adc::need SIGNOFF_TEMP] [adc::need SIGNOFF_VDD] [adc::need SIGNOFF_DVDD]
 set vcm [adc::need SIGNOFF_VCM]
 set start_1 $search_done
-set pointsp [list 0 ]
-set pointsn [list 0 ]
-set time 0.0
 set index 0
 foreach k $adc::inputs {
     set vid [expr {-1.0 + ($k + 0.5) * $adc::lsb}]
     set vp [expr {$vcm + 0.5 * $vid}]
     set vn [expr {$vcm - 0.5 * $vid}]
-    set change [expr {$start_1 + ($index + 1) * $adc::frame - 2e-9}]
+    set change [expr {$start_1 + $index * $adc::frame - 2e-9}]
     if {$index == 0} {
         set pointsp [list 0 $vp]
         set pointsn [list 0 $vn]
@@ -188,15 +192,15 @@ foreach k $adc::inputs {
 }
 session::send $adc::session "alter @vinp\[pwl\] = \[ $pointsp \]"
 session::send $adc::session "alter @vinn\[pwl\] = \[ $pointsn \]"
-set window_from [expr {$start_1 + $adc::frame}]
-set window_to [expr {$start_1 + 9 * $adc::frame}]
+set window_from $start_1
+set window_to [expr {$start_1 + 8 * $adc::frame}]
 set stop [expr {$window_to + 20e-9}]
 session::send $adc::session "save v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(done) i(vavdd) i(vdvdd) i(vvref) i(vvcm)"
 session::send $adc::session "tran 1n [format %.5e $stop]"
 
 set codes {}
 set dones 0
-for {set frame 2} {$frame <= 9} {incr frame} {
+for {set frame 1} {$frame <= 8} {incr frame} {
     set at [expr {$start_1 + $frame * $adc::frame + 10e-9}]
     set levels {}
     for {set bit 7} {$bit >= 0} {incr bit -1} {

@@ -17,7 +17,7 @@ einn    inn    incm   inp incm -1
 
 xmbias  pbias  pbias  avdd  avdd sg13_lv_pmos w=2u  l=1u    ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 xrbias  pbias  0      0          rppd         w=0.5u l=400u
-xmcs    com    pbias  avdd  avdd sg13_lv_pmos w=16u l=1u    ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+xmcs    com    pbias  avdd  avdd sg13_lv_pmos w=32u l=1u    ng=16 as=7.28p ad=6.08p ps=47.28u pd=38.08u
 xminp   intp   inp    com   com  sg13_lv_pmos w=20u l=0.26u ng=4 as=5.3p  ad=3.8p  ps=32.12u pd=21.52u
 xminn   intn   inn    com   com  sg13_lv_pmos w=20u l=0.26u ng=4 as=5.3p  ad=3.8p  ps=32.12u pd=21.52u
 vholdp  holdp  0      {vint}

@@ -100,10 +100,23 @@ With a maximum time step equal to the print step (``tran 50p``), 130 ns of the
 whole circuit took 119 s of CPU at tt. ngspice's own step control holds every
 edge without that limit, and ``tran 1n`` took 37 s for the same span.
 
-3.4 Time step too small in the conversions
-------------------------------------------
+3.4 Tolerance of the whole-circuit transient
+--------------------------------------------
 
-With ``reltol=1e-3`` in the whole-circuit session, the conversion transient
-at tt stopped at 902 ns with "timestep too small" on node vref, at the first
-decision after input 254 was sampled. The kit's MOS models need the gear
-method with ``reltol=1e-4``, which the adc bench now uses.
+With ``reltol=1e-3`` in the whole-circuit session and the first comparator,
+the conversion transient at tt stopped at 902 ns with "timestep too small" on
+node vref, at the first decision after input 254 was sampled, so the session
+was moved to ``reltol=1e-4``. That made one run at tt take 1920 s of CPU,
+beyond the 15 minutes that the run is allowed.
+
+With the 16x comparator tail, ``reltol=1e-3`` ran to the end (903 s at tt)
+but gave codes up to 3 LSB off (input 219 read as 222, input 91 as 93). A
+single conversion of input 91 with a 0.1 ns step limit read 91 at both 1e-3
+and 1e-4, and its residues after each capacitor agreed to 0.005 LSB. The
+cause is the Newton tolerance on the floating top plates, which with the
+1 ns step limit of the bench builds up over a frame into charge errors of a
+few LSB. The search, which holds the top plates at VCM, now runs at 1e-3 and
+the conversions at 1e-4, which read every input exactly at tt in 1583 s of
+CPU. The conversions also start reading one frame earlier, after the single
+frame that follows reset. The run is still longer than 15 minutes, which is
+listed in ``signoff/pending``.
