@@ -148,16 +148,19 @@ the specification and the changed plan, with the findings in section 3.
      - sample is held low while TEST is high, and the TEST short's middle
        node is tied to VCM, so both top plates sit at VCM whatever the
        inputs are. The tester waits one frame before its first vote.
-     - RTL bench in ``tests/logic`` (sample low in test mode); bench adc,
-       whose search runs with the first input (1) already on VINP and VINN.
+     - RTL bench in ``tests/logic`` (sample low in test mode), and bench
+       adc, whose search runs with VINP at 1 V and VINN at 0 V. A search
+       that followed the input would end at code 0 or 31. It found code 15
+       at tt (``signoff sim`` of bench adc at tt).
    * - S2
      - At the largest allowed step of 2.6 mV a three-sigma part of 5.4 mV
        reaches 4.04 mV at 125 C.
      - Serious
      - Budget at the largest step: untrimmed sigma target lowered to
        1.6 mV, which allows 4.97 mV (3.1 sigma) at 125 C.
-     - Row offset_after_trim at 125 C; untrimmed sigma from the design
-       deck comparator_offset with twenty samples.
+     - Row offset_after_trim at 125 C, ten samples at each corner (bench
+       trim). The twenty-sample sigma run of deck comparator_offset has not
+       been made and is listed in ``signoff/pending``.
 
 3. Review of the changed plan
 =============================
@@ -192,7 +195,8 @@ the specification and the changed plan, with the findings in section 3.
        80 mV for the tail switch and the current limiter.
      - Serious
      - Left to the comparator's sizing; the decision time row is judged
-       at ss_cold.
+       at ss_cold. The first comparator took 6.90 ns there, and the tail
+       mirror ratio was raised from 8 to 16 (design notes, section 1.4).
      - Row decision_time at ss_cold (bench decision).
    * - T4
      - Sampling settling was reckoned single-ended; differentially it is
