@@ -65,6 +65,17 @@ then gave 4.91 ns at ss_cold, 2.27 ns at tt and trip points of -40.4 and
 2.50 mV. Ratio 12 with a 2.75 um load gave 5.57 ns at ss_cold and was not
 taken, because it left little margin.
 
+1.5 Sampling switch stress and hold error
+----------------------------------------
+
+Design bench sampling at ff_hot gave a largest terminal voltage of 1.60 V
+against the 1.5 V that the design allows (1.56 V at tt). Printing every
+device pair showed it between drain and source of the cascode of the gate
+pull-down, whose drain is the boosted gate. The
+same run gave a differential error of 0.95 LSB 5 ns after the switch opens,
+against 0.17 LSB at tt. Neither is fixed yet, and both are listed in
+``signoff/pending``. Bench adc at ff_hot reads every input exactly.
+
 2. Logic
 ========
 
@@ -111,12 +122,15 @@ beyond the 15 minutes that the run is allowed.
 
 With the 16x comparator tail, ``reltol=1e-3`` ran to the end (903 s at tt)
 but gave codes up to 3 LSB off (input 219 read as 222, input 91 as 93). A
-single conversion of input 91 with a 0.1 ns step limit read 91 at both 1e-3
-and 1e-4, and its residues after each capacitor agreed to 0.005 LSB. The
-cause is the Newton tolerance on the floating top plates, which with the
-1 ns step limit of the bench builds up over a frame into charge errors of a
-few LSB. The search, which holds the top plates at VCM, now runs at 1e-3 and
-the conversions at 1e-4, which read every input exactly at tt in 1583 s of
-CPU. The conversions also start reading one frame earlier, after the single
-frame that follows reset. The run is still longer than 15 minutes, which is
-listed in ``signoff/pending``.
+deck of the eight conversions alone, without the search, gave the same
+errors at 1e-3 with the bench's 1 ns step limit and read every input
+exactly at 1e-3 with a 0.1 ns limit. The residues of a single conversion
+agreed to 0.005 LSB between 1e-3 and 1e-4 with the 0.1 ns limit. The long
+steps between edges at the looser tolerance lose charge on the floating top
+plates. The search holds the top plates at VCM and still runs at 1e-3, and
+the conversions run at 1e-4, which read every input exactly at tt, ss_cold
+and ff_hot in 1557, 1641 and 1412 s of CPU. The conversions also start
+reading one frame earlier, after the single frame that follows reset. A
+0.1 ns limit at 1e-3 would save a fifth of the time (1213 s at tt) but moved
+the power figure by 2%, so it was not taken. The run is still longer than
+15 minutes, which is listed in ``signoff/pending``.

@@ -51,20 +51,22 @@ covering run is not built yet names the open item in ``signoff/pending``.
      - Serious
      - Unit of 30 fF, no termination, parasitic held to 30 plus or minus
        9 fF and written beside the cdac.
-     - Row dc_inputs at inputs 1 and 254 (bench adc); estimate in
-       ``cells/cdac.spice``.
+     - Row dc_inputs at inputs 1 and 254 (bench adc, 0 LSB at tt, ss_cold
+       and ff_hot); estimate in ``cells/cdac.spice``.
    * - R5
      - At ss_cold an NMOS VCM switch at 0.5 V has 0.58 V of drive against
        a 0.63 V threshold.
      - Serious
      - Long-channel VCM switch, loop time constant at most 1.1 ns.
-     - Design bench dac_settle at ss_cold; row dc_inputs at ss_cold.
+     - Row dc_inputs at ss_cold (bench adc, 0 LSB). The design bench
+       dac_settle is not built and is listed in ``signoff/pending``.
    * - R6
      - Hold leakage of about 100 nA at ff_hot drops 4 to 6 mV over the
        conversion for inputs 1 and 254.
      - Serious
      - T-switches for sampling and for the TEST short, middle node at VCM.
-     - Row dc_inputs at ff_hot (bench adc).
+     - Row dc_inputs at ff_hot (bench adc, 0 LSB); hold leakage of
+       0.042 LSB over 150 ns at ff_hot in design bench sampling.
    * - R7
      - 31 minimum MIM units add 70 fF to an integrating node and slow the
        decision to about 7.4 ns at ss_cold.
@@ -103,14 +105,16 @@ covering run is not built yet names the open item in ``signoff/pending``.
        pull-down device.
      - Minor
      - Cascoded pull-down, stress stated per terminal pair.
-     - stress_v of the design bench sampling at ff_hot.
+     - stress_v of the design bench sampling, 1.60 V at ff_hot against
+       1.5 V, on the cascode. Open and listed in ``signoff/pending``.
    * - B1
      - Sampling and bottom-plate settling at 0.25 LSB each push the DC
        total to 1.65 LSB.
      - Serious
      - Sampling within 0.1 LSB, bottom plates within 0.07 LSB.
-     - Row dc_inputs in the order 1, 254, 36, 219 at ss_cold; design
-       benches sampling and dac_settle.
+     - Row dc_inputs in the order 1, 254, 36, 219 at ss_cold (0 LSB);
+       settle_lsb of design bench sampling (0.127 LSB at ss_cold). The
+       design bench dac_settle is not built and is listed.
    * - B2
      - An NMOS pair of 3.4 um2 a device adds 20 fF to each top plate.
      - Serious
@@ -122,7 +126,9 @@ covering run is not built yet names the open item in ``signoff/pending``.
      - Serious
      - At most 28 storage cells, search and conversions in one session,
        few saved nodes, first run timed.
-     - cpu_s printed by bench adc at each corner.
+     - cpu_s printed by bench adc at each corner: 1557 s at tt, 1641 s
+       at ss_cold and 1412 s at ff_hot, over the 15 minutes. Listed in
+       ``signoff/pending`` with the attempts made.
 
 2. Second review of the plan
 ============================
@@ -182,7 +188,8 @@ the specification and the changed plan, with the findings in section 3.
        1.2 V, then the conversions at the corner with the code held.
        ``option temp`` changes the temperature without a reset, so the
        mismatch draw stays.
-     - cpu_s of bench adc at each corner.
+     - Bench adc at ss_cold and ff_hot, whose search runs at 27 C and
+       whose conversions at -40 and 125 C read every input exactly.
    * - T2
      - The last trim bit arrives at the edge where the first conversion
        starts sampling, leaving less than the 38 ns window.
@@ -204,7 +211,8 @@ the specification and the changed plan, with the findings in section 3.
      - Minor
      - Budget line taken as 0.14 LSB; the DC total becomes 1.36 LSB,
        still inside 1.5 LSB.
-     - settle_lsb of the design bench sampling, which counts both sides.
+     - settle_lsb of the design bench sampling, which counts both sides:
+       0.127 LSB at ss_cold.
    * - T5
      - Code 16 carries one unit of difference, so offset_before_mv reads
        the offset plus half a step.

@@ -62,10 +62,44 @@ is rejected. The search is `tester/tester.tcl`.
 
 The table below gives each row of the specification with the run that made
 its figure. Every figure comes from the schematic (no layout is drawn) and
-from the bench named, run by `signoff sim` or `signoff run` at the corner
-given.
+from the bench named, run at the corners given.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Corners | Bench |
+|---|---|---|---|---|
+| offset_after_trim | within ±3.9 mV | -1.98 to +1.88 mV | tt, ss_cold, ff_hot at -40, 27 and 125 C, 10 samples each | trim |
+| offset_after_trim_stretch (stretch) | within ±2.5 mV | -1.98 to +1.88 mV | as above | trim |
+| trim_span | at least 24 mV | 25.10 mV (ss_cold, -40 C) | as above | trim |
+| trim_cover | at least 0 mV | 23.84 mV (ss_cold, -40 C) | as above | trim |
+| decision_time | at most 6 ns | 4.91 ns (ss_cold), 2.27 ns (tt), 1.49 ns (ff_hot) | tt, ss_cold, ff_hot | decision |
+| dc_inputs_tt | at most 1 LSB | 0 LSB | tt | adc |
+| dc_inputs | at most 1 LSB | 0 LSB at each corner | tt, ss_cold, ff_hot | adc |
+| power | at most 150 uW | 64.6 uW | tt | adc |
+| logic_bench | 0 failures | 0 | RTL and gate netlist | logic |
+| reset_test | 0 unknown outputs | 0 | RTL and gate netlist | logic |
+| model_agreement, dnl, inl, sndr_stretch | | not built (no model) | | |
+| slack_slow, slack_fast, route_violations | | not built (no flow) | | |
+
+The figures come from `signoff sim` runs of each bench on 2026-12-25, every
+one on the schematic, with the trim bench at all corners, temperatures and
+samples, and the decision and adc benches at each corner. The trim run was
+made before the noise replica of bench trim took the 16x tail, so its votes
+carried 143 uV of noise at tt and 27 C where the replica now gives 116 uV.
+`make test` runs every bench again. The whole-circuit run takes 1557 s of CPU
+at tt, 1641 s at ss_cold and 1412 s at ff_hot.
+
+The design bench of the sampling switch (`benches/sampling.sp`, run by
+`signoff sim` at each corner) gave the figures below. The stress exceeds the
+1.5 V that the design allows at every corner, and the error after opening at
+ff_hot exceeds the 0.05 LSB allowed for charge injection and kickback. Both
+are open items, although bench adc reads every input exactly at ff_hot.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Settling error at the end of the window, differential | 0.039 LSB | 0.127 LSB | 0.026 LSB |
+| Largest on-resistance, 0 to 1 V | 102 ohm | 143 ohm | 98 ohm |
+| Hold leakage over 150 ns, inputs 1 and 254 | below 0.001 LSB | below 0.001 LSB | 0.042 LSB |
+| Error 5 ns after the switch opens, with charge injection | 0.17 LSB | 0.015 LSB | 0.95 LSB |
+| Largest voltage across a device terminal pair | 1.56 V | 1.53 V | 1.60 V |
 
 Rows and parts that are not met or not built yet are listed in
 `signoff/pending`, which `make test` prints in full.
