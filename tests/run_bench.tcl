@@ -3,8 +3,10 @@
 # ------------------------------------------------------------------------------
 
 # Runs BENCH at CORNER through signoff sim and returns the lines that the
-# bench's command printed. A failed run is an error.
-proc run_bench {bench corner} {
+# bench's command printed. A failed run is an error. signoff sim also fails
+# when a row that reads the bench is not met; with rows_may_miss set, that
+# is left to the caller, which must then check the lines it needs.
+proc run_bench {bench corner {rows_may_miss 0}} {
     set root [file dirname [file dirname [file normalize [info script]]]]
     set out [file join $root build bench_$bench]
     set status [catch {
@@ -15,7 +17,7 @@ proc run_bench {bench corner} {
     if {![file exists $log]} {
         error "run_bench: $bench at $corner left no log at $log"
     }
-    if {$status} {
+    if {$status && !$rows_may_miss} {
         error "run_bench: $bench at $corner failed; see $log"
     }
     set channel [open $log]
