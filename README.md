@@ -79,13 +79,13 @@ from the bench named, run at the corners given.
 | model_agreement, dnl, inl, sndr_stretch | | not built (no model) | | |
 | slack_slow, slack_fast, route_violations | | not built (no flow) | | |
 
-The figures come from `signoff sim` runs of each bench on 2026-12-25, every
-one on the schematic, with the trim bench at all corners, temperatures and
-samples, and the decision and adc benches at each corner. The trim run was
-made before the noise replica of bench trim took the 16x tail, so its votes
-carried 143 uV of noise at tt and 27 C where the replica now gives 116 uV.
-`make test` runs every bench again. The whole-circuit run takes 1557 s of CPU
-at tt, 1641 s at ss_cold and 1412 s at ff_hot.
+The figures come from `signoff run` in `make test`, run by `.ci/run` in a
+clean clone on 2026-12-25, every one on the schematic: the trim bench at all
+three corners, three temperatures and ten samples, and the decision and adc
+benches at each corner. Earlier `signoff sim` runs of the same benches gave
+the same figures. The whole-circuit run took 1542 s of CPU at tt, 1610 s at
+ss_cold and 1395 s at ff_hot in that run, and the whole of CI took 62
+minutes on 8 cores.
 
 The design bench of the sampling switch (`benches/sampling.sp`, run by
 `signoff sim` at each corner) gave the figures below. The stress exceeds the
