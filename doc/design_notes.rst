@@ -134,3 +134,12 @@ reading one frame earlier, after the single frame that follows reset. A
 0.1 ns limit at 1e-3 would save a fifth of the time (1213 s at tt) but moved
 the power figure by 2%, so it was not taken. The run is still longer than
 15 minutes, which is listed in ``signoff/pending``.
+
+3.5 make convert failed on exact codes
+--------------------------------------
+
+The first ``make convert`` at tt read all eight inputs exactly (1494 s of
+CPU) and still failed, because ``signoff sim`` exits non-zero while row
+model_agreement, which reads the same bench, is not measured. The target
+now takes the lines that bench adc printed and fails only when fewer than
+eight codes or no code_error_lsb line came back.
