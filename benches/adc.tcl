@@ -165,9 +165,10 @@ session::send $adc::session "destroy all"
 # on from the start and sampled in the second frame; every later input
 # changes 2 ns before the frame that samples it. Each code is read while
 # DONE is high after its frame.
-# The charge-redistribution nodes float through each frame, so the Newton
-# tolerance of reltol=1e-3 builds up on them as code errors of up to 3 LSB
-# (adc at tt). The search holds the top plates at VCM and runs at 1e-3.
+# At reltol=1e-3 with the 1 ns step limit, the floating top plates lose
+# charge over a frame and codes came out up to 3 LSB off (adc at tt), so the
+# conversions run at 1e-4. The search holds the top plates at VCM and stays
+# at 1e-3.
 session::send $adc::session "option reltol=1e-4"
 set adc::test 0
 adc::conditions [adc::need SIGNOFF_TEMP] [adc::need SIGNOFF_VDD] [adc::need SIGNOFF_DVDD]

@@ -243,7 +243,7 @@ xchb    mha   fh    cap_cmim w=1.14u l=1.14u
 
 * fixed load on the integrating nodes
 * Sets the trim step, which grows with the tail current as the pair leaves
-* weak inversion. With the 16x tail, 16 fF a node holds the step at 2.6 mV.
+* weak inversion. With the 16x tail, 16 fF a node gives 2.5 mV at tt, 27 C.
 xcfp    intp  vss   cap_cmim w=3.2u l=3.2u
 xcfn    intn  vss   cap_cmim w=3.2u l=3.2u
 

@@ -10,6 +10,10 @@ each working concrete cases by hand. Nothing was simulated in that review.
 The table below gives each finding, the case that fails, the fix that the
 design carries, and the bench or row that covers it now. A finding whose
 covering run is not built yet names the open item in ``signoff/pending``.
+Figures in the last column come from ``signoff sim`` runs of the benches
+named, on the schematic, on 2026-12-25. The ``signoff run`` of ``make test``
+in CI on the same day gave the same figures, apart from cpu_s of bench adc
+(1542, 1610 and 1395 s at tt, ss_cold and ff_hot).
 
 .. list-table::
    :header-rows: 1
