@@ -1,6 +1,6 @@
 sampling testbench: bootstrapped switch onto the half arrays
 * ------------------------------------------------------------------------------
-* sampling.sp   Settling, on-resistance, stress and hold leakage
+* sampling.sp   Settling, charge injection, stress and hold leakage
 * ------------------------------------------------------------------------------
 
 .option method=gear reltol=1e-4 rshunt=1e12
@@ -37,12 +37,21 @@ vsample_src sample_in 0 pwl(0 0 2n 0 2.1n {dvdd} 40n {dvdd} 40.1n 0
 +                           100n 0 100.1n {dvdd} 138n {dvdd} 138.1n 0)
 xbuf_sample sample sample_in dvdd 0 sg13g2_buf_2
 
-vprobe_src  probe_in_sample 0 pwl(0 0 150n 0 150.1n {dvdd} 640n {dvdd} 640.1n 0)
+vprobe_src  probe_in_sample 0 pwl(0 0 2n 0 2.1n {dvdd} 182n {dvdd} 182.1n 0)
 xbuf_probe  probe_sample probe_in_sample dvdd 0 sg13g2_buf_1
 
 * every en stays low, so the drivers hold the bottom plates at VCM
 vlow_src    low_in 0 0
 xbuf_low    low low_in dvdd 0 sg13g2_buf_1
+vhigh_src   high_in 0 {dvdd}
+xbuf_high   high high_in dvdd 0 sg13g2_buf_1
+
+* The comparator clock stays high (reset) while sampling and holding, and
+* falls 10 ns after the second sample ends for two decisions, as in clocks 2
+* and 3 of a frame.
+vclk_src    clk_in 0 pwl(0 {dvdd} 148n {dvdd} 148.1n 0 158n 0 158.1n {dvdd}
++                        168n {dvdd} 168.1n 0 178n 0 178.1n {dvdd})
+xbuf_clk    cmp_clk clk_in dvdd 0 sg13g2_buf_1
 
 * ------------------------------------------------------------------------------
 * Positive side
@@ -56,8 +65,6 @@ xdrive_p3   bp3 low low vref vcm avdd 0 dac_driver size=8
 xdrive_p2   bp2 low low vref vcm avdd 0 dac_driver size=4
 xdrive_p1   bp1 low low vref vcm avdd 0 dac_driver size=2
 xdrive_p0   bp0 low low vref vcm avdd 0 dac_driver size=1
-* comparator input and TEST short, estimate from their budgets (15 + 2 fF)
-cload_p     topp 0 17f
 
 * ------------------------------------------------------------------------------
 * Negative side
@@ -71,15 +78,23 @@ xdrive_n3   bn3 low low vref vcm avdd 0 dac_driver size=8
 xdrive_n2   bn2 low low vref vcm avdd 0 dac_driver size=4
 xdrive_n1   bn1 low low vref vcm avdd 0 dac_driver size=2
 xdrive_n0   bn0 low low vref vcm avdd 0 dac_driver size=1
-cload_n     topn 0 17f
+
+* ------------------------------------------------------------------------------
+* Comparator on the two top plates
+* ------------------------------------------------------------------------------
+* trim code 16 and TEST low, each output loaded by one gate as in the converter
+xcompare    topp topn cmp_clk high low low low low low decision decision_n avdd 0 vcm comparator
+xload_p     spare_p decision   dvdd 0 sg13g2_inv_1
+xload_n     spare_n decision_n dvdd 0 sg13g2_inv_1
 
 * ------------------------------------------------------------------------------
 * On-resistance probe
 * ------------------------------------------------------------------------------
 * A third switch tracks a slow ramp with its top held 20 mV above the input,
-* so its current gives the on-resistance from 0 to 1 V.
-vprobe_in   probe_in  0 pwl(0 0 200n 0 600n 0.98)
-vprobe_top  probe_top 0 pwl(0 0.02 200n 0.02 600n 1.0)
+* so its current gives the on-resistance from 0 to 1 V. It runs beside the
+* two samples and opens at the top of the ramp.
+vprobe_in   probe_in  0 pwl(0 0 20n 0 180n 0.98)
+vprobe_top  probe_top 0 pwl(0 0.02 20n 0.02 180n 1.0)
 xswitch_probe probe_in probe_top probe_sample avdd 0 vcm bootstrap_switch
 
 * ------------------------------------------------------------------------------
@@ -88,27 +103,28 @@ xswitch_probe probe_in probe_top probe_sample avdd 0 vcm bootstrap_switch
 * Two held switches see input code 1 while their top plates follow the ideal
 * conversion towards VCM, one capacitor move every 20 ns. The charge taken
 * through each is the leakage that the array would integrate over 150 ns.
-* Each top returns to its start at 350 ns, so the charge of the switch's own
+* Each top returns to its start at 170 ns, so the charge of the switch's own
 * capacitance cancels and only the leakage is left in the integral.
 vleak_inp   leak_inp  0 0.00586
 vleak_inn   leak_inn  0 0.99414
-vleak_topp  leak_topp 0 pwl(0 0.00586 220n 0.00586 221n 0.25586 240n 0.25586 241n 0.38086
-+                           260n 0.38086 261n 0.44336 280n 0.44336 281n 0.47461
-+                           300n 0.47461 301n 0.49023 320n 0.49023 321n 0.49805
-+                           340n 0.49805 341n 0.50195 350n 0.50195 351n 0.00586)
-vleak_topn  leak_topn 0 pwl(0 0.99414 220n 0.99414 221n 0.74414 240n 0.74414 241n 0.61914
-+                           260n 0.61914 261n 0.55664 280n 0.55664 281n 0.52539
-+                           300n 0.52539 301n 0.50977 320n 0.50977 321n 0.50195
-+                           340n 0.50195 341n 0.49805 350n 0.49805 351n 0.99414)
+vleak_topp  leak_topp 0 pwl(0 0.00586 40n 0.00586 41n 0.25586 60n 0.25586 61n 0.38086
++                           80n 0.38086 81n 0.44336 100n 0.44336 101n 0.47461
++                           120n 0.47461 121n 0.49023 140n 0.49023 141n 0.49805
++                           160n 0.49805 161n 0.50195 170n 0.50195 171n 0.00586)
+vleak_topn  leak_topn 0 pwl(0 0.99414 40n 0.99414 41n 0.74414 60n 0.74414 61n 0.61914
++                           80n 0.61914 81n 0.55664 100n 0.55664 101n 0.52539
++                           120n 0.52539 121n 0.50977 140n 0.50977 141n 0.50195
++                           160n 0.50195 161n 0.49805 170n 0.49805 171n 0.99414)
 xleak_p     leak_inp leak_topp low avdd 0 vcm bootstrap_switch
 xleak_n     leak_inn leak_topn low avdd 0 vcm bootstrap_switch
 
 .csparam lsb_v={2*vref/256}
 .csparam half_dvdd={dvdd/2}
+.csparam half_avdd={vdd/2}
 
 .control
 set num_threads=1
-tran 20p 650n
+tran 20p 190n
 
 * ------------------------------------------------------------------------------
 * Settling at the end of the window
@@ -120,16 +136,36 @@ meas tran error_end find error at=t_open
 let settle_lsb = abs(error_end)/lsb
 print settle_lsb
 
-* held error, with charge injection, 5 ns after the switch opens
-meas tran error_held find error at=143n
+* held error 5 ns after the switch opens, and the part that the opening adds
+let t_held = t_open + 5e-9
+meas tran error_held find error at=$&t_held
 let held_lsb = abs(error_held)/lsb
+let inject_lsb = abs(error_held - error_end)/lsb
 print held_lsb
+print inject_lsb
+
+* After the first decision and its reset, just before the second decision.
+* Kickback that the reset does not return, plus 24 ns of hold leakage.
+let t_kick = t_open + 29e-9
+meas tran error_kick find error at=$&t_kick
+let kick_lsb = abs(error_kick - error_held)/lsb
+print kick_lsb
+
+* Time from each switch gate falling through 0.4 V to its shunt closing,
+* the smaller of the two sides. It must be positive.
+define pairmin(a, b) (((a) + (b) - abs((a) - (b)))/2)
+meas tran gate_low_p when v(xswitch_p.gate)=0.4 td=120n fall=1
+meas tran gate_low_n when v(xswitch_n.gate)=0.4 td=120n fall=1
+meas tran shunt_on_p when v(xswitch_p.shunt_on)=$&half_avdd td=120n rise=1
+meas tran shunt_on_n when v(xswitch_n.shunt_on)=$&half_avdd td=120n rise=1
+let shunt_wait_ns = pairmin(shunt_on_p - gate_low_p, shunt_on_n - gate_low_n)*1e9
+print shunt_wait_ns
 
 * ------------------------------------------------------------------------------
 * On-resistance over the input range
 * ------------------------------------------------------------------------------
 let ron = 0.02/abs(i(vprobe_top))
-meas tran ron_ohm max ron from=210n to=600n
+meas tran ron_ohm max ron from=25n to=180n
 print ron_ohm
 
 * ------------------------------------------------------------------------------
@@ -158,6 +194,14 @@ foreach name xswitch_p xswitch_probe
   let close_p = v({$name}.close_p)
   let late    = v({$name}.close_late)
   let ground  = v({$name}.ground)
+  let delay1  = v({$name}.delay1)
+  let delay2  = v({$name}.delay2)
+  let delay3  = v({$name}.delay3)
+  let delay4  = v({$name}.delay4)
+  let delay5  = v({$name}.delay5)
+  let pull    = v({$name}.pull)
+  let pmid    = v({$name}.pull_mid)
+  let sense   = v({$name}.gate_sense)
   let shunt   = v({$name}.shunt_on)
   let middle  = v({$name}.middle)
   let gate    = v({$name}.gate)
@@ -168,6 +212,8 @@ foreach name xswitch_p xswitch_probe
   let cmid    = v({$name}.close_mid)
   let gmid    = v({$name}.ground_mid)
   let smid    = v({$name}.shunt_mid)
+
+  * phases
   let stress_v = pairmax(stress_v, worst(hold, smp, gnd))
   let stress_v = pairmax(stress_v, worst(hold, smp, vdd_a))
   let stress_v = pairmax(stress_v, worst(close_n, hold, gnd))
@@ -182,10 +228,32 @@ foreach name xswitch_p xswitch_probe
   let stress_v = pairmax(stress_v, worst(ground, late, gnd))
   let stress_v = pairmax(stress_v, worst(gmid, smp, vdd_a))
   let stress_v = pairmax(stress_v, worst(ground, late, gmid))
+
+  * pull-down delay
+  let stress_v = pairmax(stress_v, worst(delay1, ground, gnd))
+  let stress_v = pairmax(stress_v, worst(delay1, ground, vdd_a))
+  let stress_v = pairmax(stress_v, worst(delay2, delay1, gnd))
+  let stress_v = pairmax(stress_v, worst(delay2, delay1, vdd_a))
+  let stress_v = pairmax(stress_v, worst(delay3, delay2, gnd))
+  let stress_v = pairmax(stress_v, worst(delay3, delay2, vdd_a))
+  let stress_v = pairmax(stress_v, worst(delay4, delay3, gnd))
+  let stress_v = pairmax(stress_v, worst(delay4, delay3, vdd_a))
+  let stress_v = pairmax(stress_v, worst(delay5, delay4, gnd))
+  let stress_v = pairmax(stress_v, worst(delay5, delay4, vdd_a))
+  let stress_v = pairmax(stress_v, worst(pull, smp, gnd))
+  let stress_v = pairmax(stress_v, worst(pull, delay5, gnd))
+  let stress_v = pairmax(stress_v, worst(pmid, smp, vdd_a))
+  let stress_v = pairmax(stress_v, worst(pull, delay5, pmid))
+
+  * gate sense and shunt enable
+  let stress_v = pairmax(stress_v, worst(gate, vdd_a, sense))
+  let stress_v = pairmax(stress_v, worst(sense, ground, vdd_a))
   let stress_v = pairmax(stress_v, worst(shunt, smp, gnd))
-  let stress_v = pairmax(stress_v, worst(shunt, casc, gnd))
+  let stress_v = pairmax(stress_v, worst(shunt, sense, gnd))
   let stress_v = pairmax(stress_v, worst(smid, smp, vdd_a))
-  let stress_v = pairmax(stress_v, worst(shunt, casc, smid))
+  let stress_v = pairmax(stress_v, worst(shunt, sense, smid))
+
+  * T-switch, boost and gate
   let stress_v = pairmax(stress_v, worst(middle, gate, vin))
   let stress_v = pairmax(stress_v, worst(top, gate, middle))
   let stress_v = pairmax(stress_v, worst(middle, shunt, common))
@@ -197,9 +265,11 @@ foreach name xswitch_p xswitch_probe
   let stress_v = pairmax(stress_v, worst(pass, close_n, vdd_a))
   let stress_v = pairmax(stress_v, worst(pass, close_n, bbottom))
   let stress_v = pairmax(stress_v, worst(pass, close_p, bbottom))
+
+  * gate pull-down
   let stress_v = pairmax(stress_v, worst(gate, vdd_a, casc))
-  let stress_v = pairmax(stress_v, worst(casc, ground, gnd))
-  let stress_v = pairmax(stress_v, worst(casc, ground, vdd_a))
+  let stress_v = pairmax(stress_v, worst(casc, pull, gnd))
+  let stress_v = pairmax(stress_v, worst(casc, pull, vdd_a))
 end
 print stress_v
 
@@ -211,8 +281,8 @@ meas tran charge_p integ i(vinp_src) from=99n to=t_open
 meas tran top_start find v(topp) at=99n
 meas tran top_end find v(topp) at=t_open
 let array_f = abs(charge_p/(top_end - top_start))
-meas tran leak_qp integ i(vleak_topp) from=200n to=352n
-meas tran leak_qn integ i(vleak_topn) from=200n to=352n
+meas tran leak_qp integ i(vleak_topp) from=20n to=172n
+meas tran leak_qn integ i(vleak_topn) from=20n to=172n
 let leak_lsb = abs((leak_qp - leak_qn)/array_f)/lsb
 print array_f
 print leak_lsb

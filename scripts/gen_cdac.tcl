@@ -61,6 +61,12 @@ lappend lines ""
 lappend lines "* The top-plate route inside the array runs over bottom plates and adds to"
 lappend lines "* the weights, not to ground. The part to ground is about 50 um of Metal3 to"
 lappend lines "* the comparator at 0.1 fF/um and 2 fF of strips at the array edge."
+lappend lines "* Bench top_plate puts the whole top-plate parasitic (this route, the"
+lappend lines "* comparator in reset and the sampling switch holding) at 32.4 to 35.0 fF"
+lappend lines "* over tt, ss_cold and ff_hot with the comparator's schematic, against"
+lappend lines "* 30 +/- 9 fF. The comparator gives 19.8 to 21.4 fF of it and the switch"
+lappend lines "* 5.6 to 6.8 fF. The extraction of the first comparator layout gives 29.2"
+lappend lines "* to 34.1 fF for the comparator and 43.0 to 46.6 fF for the whole plate."
 lappend lines [format "cwire_top top  vss  %gf" $top_ff]
 lappend lines "" ".ends cdac"
 
