@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# adc.tcl   Whole converter: trim search, then eight DC inputs
+# adc.tcl   Whole converter: trim search, then DC inputs
 # ------------------------------------------------------------------------------
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -18,9 +18,23 @@ namespace eval adc {
     variable limit_clocks 120
     variable test 1
     variable code 16
-    # input k of the table, in order
-    variable inputs {1 254 36 219 91 164 127 128}
     variable lsb [expr {2.0 / 256}]
+    variable level
+    array set level {}
+    variable running 0
+    variable now 0.0
+
+    # Inputs as positions in LSB above -1 V, so k + 0.5 is the centre of
+    # code k. ADC_INPUTS replaces the table for the sweep outside CI.
+    variable positions {1.5 254.5 36.5 219.5 91.5 164.5 127.5 128.5}
+    if {[info exists ::env(ADC_INPUTS)] && $::env(ADC_INPUTS) ne ""} {
+        set positions $::env(ADC_INPUTS)
+    }
+    foreach position $positions {
+        if {![string is double -strict $position] || $position <= 0 || $position >= 256} {
+            error "adc: input position '$position' is not a number of LSB inside 0 to 256"
+        }
+    }
 }
 
 proc adc::need {name} {
@@ -40,7 +54,10 @@ proc adc::open {} {
     puts $channel ".include [need SIGNOFF_NETLIST]"
     puts $channel ".include [file join $::root cells gyrtrimsar.spice]"
     puts $channel ".include [file join $::root benches adc_fixture.sp]"
-    puts $channel ".options method=gear reltol=1e-3 rshunt=1e12"
+    # The search once ran at reltol 1e-3, and a mismatch sample at tt then
+    # stopped with 'timestep too small' (at xbclk.net1, and at vinn in an
+    # earlier run), so the whole session runs at 1e-4.
+    puts $channel ".options method=gear reltol=1e-4 rshunt=1e12"
     puts $channel ".end"
     close $channel
     set session [session::open $deck [file join $folder adc_session.log]]
@@ -62,14 +79,40 @@ proc adc::conditions {temperature avdd dvdd_level} {
 }
 
 proc adc::levels {} {
-    variable session
     variable dvdd
     variable code
     variable test
     for {set bit 0} {$bit < 5} {incr bit} {
-        session::send $session "alter vtrim$bit dc=[expr {($code >> $bit) & 1 ? $dvdd : 0}]"
+        pin vtrim$bit [expr {($code >> $bit) & 1 ? $dvdd : 0}]
     }
-    session::send $session "alter vtest dc=[expr {$test ? $dvdd : 0}]"
+    pin vtest [expr {$test ? $dvdd : 0}]
+}
+
+# A pin moves by a 100 ps ramp that starts 0.1 ns after the present time
+# point of a running transient, because an altered dc value would be an
+# ideal step. Between transients it is a constant.
+proc adc::pin {source value} {
+    variable session
+    variable level
+    variable running
+    variable now
+    if {$running && [info exists level($source)]} {
+        set begin [expr {$now + 0.1e-9}]
+        set points [list 0 $level($source) [format %.6e $begin] $level($source) [format %.6e [expr {$begin + 0.1e-9}]] $value]
+    } else {
+        set points [list 0 $value]
+    }
+    session::send $session "alter @$source\[pwl\] = \[ $points \]"
+    set level($source) $value
+}
+
+proc adc::hold_pins {} {
+    variable level
+    variable running
+    set running 0
+    foreach source [array names level] {
+        pin $source $level($source)
+    }
 }
 
 proc adc::code_now {} {
@@ -101,9 +144,11 @@ proc adc::next_done {} {
         session::send $session "stop when time = [format %.5e $at]"
         if {$clock_index == 1} {
             session::send $session "tran 1n [format %.5e [expr {$limit_clocks * $period}]]"
+            set adc::running 1
         } else {
             session::send $session "resume"
         }
+        set adc::now [session::last $session time]
         if {[session::last $session "v(done)"] > 0.5 * $dvdd} {
             lappend done_times [expr {$at - 0.5 * $period}]
             return [code_now]
@@ -133,16 +178,17 @@ proc adc::device {command args} {
     return ""
 }
 
+# CPU seconds of this bench and of the ngspice session, read after the
+# session has been closed and waited for
 proc adc::cpu_seconds {} {
-    variable session
-    set total 0.0
-    foreach process [pid [dict get $session channel]] {
-        set channel [::open /proc/$process/stat]
-        set fields [split [lindex [split [read $channel] ")"] end]]
-        close $channel
-        set total [expr {$total + ([lindex $fields 12] + [lindex $fields 13]) / 100.0}]
+    set channel [::open /proc/self/stat]
+    set fields [split [lindex [split [read $channel] ")"] end]]
+    close $channel
+    set ticks 0
+    foreach index {12 13 14 15} {
+        incr ticks [lindex $fields $index]
     }
-    return $total
+    return [expr {$ticks / 100.0}]
 }
 
 set folder [adc::need SIGNOFF_DIR]
@@ -158,6 +204,7 @@ set adc::code [tester::read_run $runfile]
 set search_done [lindex $adc::done_times 0]
 session::send $adc::session "delete all"
 session::send $adc::session "destroy all"
+adc::hold_pins
 
 # Conversions at the run's temperature and supply
 # The frame after reset is thrown away, because the comparator's first
@@ -166,17 +213,17 @@ session::send $adc::session "destroy all"
 # changes 2 ns before the frame that samples it. Each code is read while
 # DONE is high after its frame.
 # At reltol=1e-3 with the 1 ns step limit, the floating top plates lose
-# charge over a frame and codes came out up to 3 LSB off (adc at tt), so the
-# conversions run at 1e-4. The search holds the top plates at VCM and stays
-# at 1e-3.
-session::send $adc::session "option reltol=1e-4"
+# charge over a frame and codes came out up to 3 LSB off (adc at tt), which
+# is one more reason that the conversions run at 1e-4.
 set adc::test 0
 adc::conditions [adc::need SIGNOFF_TEMP] [adc::need SIGNOFF_VDD] [adc::need SIGNOFF_DVDD]
 set vcm [adc::need SIGNOFF_VCM]
 set start_1 $search_done
 set index 0
-foreach k $adc::inputs {
-    set vid [expr {-1.0 + ($k + 0.5) * $adc::lsb}]
+set ideals {}
+foreach position $adc::positions {
+    lappend ideals [expr {int(floor($position))}]
+    set vid [expr {-1.0 + $position * $adc::lsb}]
     set vp [expr {$vcm + 0.5 * $vid}]
     set vn [expr {$vcm - 0.5 * $vid}]
     set change [expr {$start_1 + $index * $adc::frame - 2e-9}]
@@ -193,15 +240,16 @@ foreach k $adc::inputs {
 }
 session::send $adc::session "alter @vinp\[pwl\] = \[ $pointsp \]"
 session::send $adc::session "alter @vinn\[pwl\] = \[ $pointsn \]"
+set count [llength $adc::positions]
 set window_from $start_1
-set window_to [expr {$start_1 + 8 * $adc::frame}]
+set window_to [expr {$start_1 + $count * $adc::frame}]
 set stop [expr {$window_to + 20e-9}]
 session::send $adc::session "save v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(done) i(vavdd) i(vdvdd) i(vvref) i(vvcm)"
 session::send $adc::session "tran 1n [format %.5e $stop]"
 
 set codes {}
 set dones 0
-for {set frame 1} {$frame <= 8} {incr frame} {
+for {set frame 1} {$frame <= $count} {incr frame} {
     set at [expr {$start_1 + $frame * $adc::frame + 10e-9}]
     set levels {}
     for {set bit 7} {$bit >= 0} {incr bit -1} {
@@ -213,25 +261,44 @@ for {set frame 1} {$frame <= 8} {incr frame} {
     }
 }
 
+# DONE pulses over the window, each frame's own and no other
+# The count runs from 10 ns before the window, since the first frame's DONE
+# rises on the edge that closes it.
+set half [format %.4f [expr {0.5 * $adc::dvdd}]]
+set edges_from [format %.5e [expr {$window_from + 10e-9}]]
+set edges_to [format %.5e [expr {$window_to + 20e-9}]]
+set rises 0
+for {set edge 1} {$edge <= $count + 1} {incr edge} {
+    if {[catch {session::measure $adc::session "done_rise$edge" "when v(done)=$half rise=$edge from=$edges_from to=$edges_to"}]} {
+        break
+    }
+    set rises $edge
+}
+if {$dones != $count || $rises != $count} {
+    error "adc: DONE was high after $dones of $count frames and rose $rises times"
+}
+
 # Supply charge over the eight frames
 set pins {}
-foreach {source volts} [list vavdd [adc::need SIGNOFF_VDD] vdvdd [adc::need SIGNOFF_DVDD] vvref [adc::need SIGNOFF_VREF] vvcm $vcm] {
+# ngspice gives a source's current flowing into its + node, so a drawn
+# charge is the negative integral. AVDD, DVDD and VREF must draw.
+foreach {source volts draws} [list vavdd [adc::need SIGNOFF_VDD] 1 vdvdd [adc::need SIGNOFF_DVDD] 1 vvref [adc::need SIGNOFF_VREF] 1 vvcm $vcm 0] {
     set charge [session::measure $adc::session q_$source "integ i($source) from=[format %.5e $window_from] to=[format %.5e $window_to]"]
-    lappend pins [list $volts [expr {-$charge}]]
+    lappend pins [list $volts [expr {-$charge}] $draws]
     set charges($source) [expr {-$charge}]
 }
 set power [measure::power_uw $pins [expr {$window_to - $window_from}]]
-set cpu [adc::cpu_seconds]
 session::close $adc::session
+set cpu [adc::cpu_seconds]
 
 # Report
-puts "* input  ideal  code  error"
-foreach k $adc::inputs code $codes {
-    puts [format "*  %4d   %4d  %4d  %+d" $k $k $code [expr {$code - $k}]]
+puts "* input (LSB)  ideal  code  error"
+foreach position $adc::positions ideal $ideals code $codes {
+    puts [format "*    %7.2f   %4d  %4d  %+d" $position $ideal $code [expr {$code - $ideal}]]
 }
 puts [format "trim_code = %d" $adc::code]
-puts [format "done_pulses = %d" $dones]
-puts [format "code_error_lsb = %d" [measure::code_error $codes $adc::inputs]]
+puts [format "done_pulses = %d" $rises]
+puts [format "code_error_lsb = %d" [measure::code_error $codes $ideals]]
 puts [format "power_uw = %.3f" $power]
 foreach source {vavdd vdvdd vvref vvcm} {
     puts [format "charge_%s_pc = %.4f" [string range $source 1 end] [expr {1e12 * $charges($source)}]]

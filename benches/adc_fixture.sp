@@ -1,7 +1,8 @@
 * adc_fixture.sp   Whole-converter fixture for the adc bench
 *
 * Included after the corner header, the cell netlist and the top-level wiring.
-* The Tcl bench sets the sources through alter between transients.
+* The Tcl bench sets the sources through alter, by 100 ps ramps while a
+* transient runs.
 
 *-------------------------------------------------------------------------------
 * Supplies and references
@@ -14,6 +15,13 @@ rvref    vref_a   vref     {rref}
 vvcm     vcm_a    0        dc {vcm}
 rvcm     vcm_a    vcm      {rref}
 
+* Route and pin of each reference, about 1 mm of wide metal (estimate).
+* Behind rref alone these nodes carry only the junctions of the drivers, a
+* time constant under 1 ps, and runs at ss_cold stopped with 'timestep too
+* small' at vref.
+cpinref  vref     0        200f
+cpincm   vcm      0        200f
+
 *-------------------------------------------------------------------------------
 * Inputs through the source impedance
 *-------------------------------------------------------------------------------
@@ -25,6 +33,12 @@ vinn     vinn_a   0        pwl(0 {vcm - 0.5} 1n {vcm - 0.5})
 rinp     vinp_a   vinp     {rsource}
 rinn     vinn_a   vinn     {rsource}
 
+* Route from the source to each input pin, about 500 um (estimate). Behind
+* rsource alone a pin near 0 V carries only the switch junctions, and a
+* test-mode search with mismatch stopped with 'timestep too small' at vinn.
+cpinp    vinp     0        100f
+cpinn    vinn     0        100f
+
 *-------------------------------------------------------------------------------
 * Clock and control through kit buffers
 *-------------------------------------------------------------------------------
@@ -32,12 +46,13 @@ rinn     vinn_a   vinn     {rsource}
 vclk     clk_a    0        pulse(0 {dvdd} 10n 100p 100p 9.9n 20n)
 vreset   reset_a  0        pwl(0 {dvdd} 25n {dvdd} 25.1n 0)
 vstart   start_a  0        dc {dvdd}
-vtest    test_a   0        dc 0
-vtrim4   trim4_a  0        dc {dvdd}
-vtrim3   trim3_a  0        dc 0
-vtrim2   trim2_a  0        dc 0
-vtrim1   trim1_a  0        dc 0
-vtrim0   trim0_a  0        dc 0
+* The bench moves test and trim by 100 ps ramps while a transient runs.
+vtest    test_a   0        pwl(0 0)
+vtrim4   trim4_a  0        pwl(0 {dvdd})
+vtrim3   trim3_a  0        pwl(0 0)
+vtrim2   trim2_a  0        pwl(0 0)
+vtrim1   trim1_a  0        pwl(0 0)
+vtrim0   trim0_a  0        pwl(0 0)
 xbclk    clk      clk_a    vbench 0 sg13g2_buf_1
 xbreset  reset    reset_a  vbench 0 sg13g2_buf_1
 xbstart  start    start_a  vbench 0 sg13g2_buf_1

@@ -10,11 +10,6 @@
 * The loads are noiseless so that only the devices are counted.
 .param vint = 0.3
 
-vavdd   avdd   0      {vdd}
-vincm   incm   0      {vcm}
-vin     inp    incm   dc 0 ac 1
-einn    inn    incm   inp incm -1
-
 xmbias  pbias  pbias  avdd  avdd sg13_lv_pmos w=2u  l=1u    ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 xrbias  pbias  0      0          rppd         w=0.5u l=400u
 xmcs    com    pbias  avdd  avdd sg13_lv_pmos w=32u l=1u    ng=16 as=7.28p ad=6.08p ps=47.28u pd=38.08u
@@ -29,17 +24,27 @@ rloadn  intn   holdn  1k noisy=0
 * Estimate
 * ==============================================================================
 
+* The trim code is searched at 27 C and 1.2 V, so the estimate is made there
+* whatever the run's temperature and supply. vdiff is the differential input
+* and splits evenly over the two gates.
+vavdd   avdd   0      1.2
+vincm   incm   0      {vcm}
+vdiff   diff   0      dc 0 ac 1
+einp    inp    incm   diff 0 0.5
+einn    inn    incm   diff 0 -0.5
+
 * An integrating front end passes white noise through a window of tint, an
 * equivalent bandwidth of 1/(2 tint). tint = 1 ns is the time the integrating
 * nodes take to reach the latch NMOS threshold at tt. The density is read at
 * 100 MHz, above the flicker corner.
 .control
-noise v(intp,intn) vin dec 20 1meg 10g
+option temp=27
+noise v(intp,intn) vdiff dec 20 1meg 10g
 setplot noise1
 let tint = 1e-9
 let density = inoise_spectrum[40]
 let microvolts = 1e6*density*sqrt(1/(2*tint))
-echo "* input-referred density at 100 MHz: $&density V/rtHz"
+echo "* input-referred density at 100 MHz, 27 C, 1.2 V: $&density V/rtHz"
 echo "noise_uv = $&microvolts"
 .endc
 

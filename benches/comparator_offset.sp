@@ -53,11 +53,21 @@ xbts    test   tsts   dvdd 0 sg13g2_buf_1
 
 xdut    inp inn clk trim4 trim3 trim2 trim1 trim0 test outp outn avdd 0 vcm comparator
 
-* result flip-flops, plus 3 fF of route each (about 30 um of Metal2)
-xffp    qp     clk    outp   dvdd dvdd 0 sg13g2_dfrbpq_1
-xffn    qn     clk    outn   dvdd dvdd 0 sg13g2_dfrbpq_1
-cwop    outp   0      3f
-cwon    outn   0      3f
+* Converter load on each output. outp is decision, whose next stage is the
+* A1 pins of the seven dir muxes and the D pin of the code-0 latch, here
+* eight inverter inputs as in the trim benches. outn is decision_n, one
+* inverter. Both get 4 fF of route, 40 um of Metal2 as in the top level.
+xldp0   outp_b0 outp   dvdd 0 sg13g2_inv_1
+xldp1   outp_b1 outp   dvdd 0 sg13g2_inv_1
+xldp2   outp_b2 outp   dvdd 0 sg13g2_inv_1
+xldp3   outp_b3 outp   dvdd 0 sg13g2_inv_1
+xldp4   outp_b4 outp   dvdd 0 sg13g2_inv_1
+xldp5   outp_b5 outp   dvdd 0 sg13g2_inv_1
+xldp6   outp_b6 outp   dvdd 0 sg13g2_inv_1
+xldp7   outp_b7 outp   dvdd 0 sg13g2_inv_1
+xldn    outn_b  outn   dvdd 0 sg13g2_inv_1
+cwop    outp   0      4f
+cwon    outn   0      4f
 
 * The two capacitors of a trim unit meet at a node with no DC path, so every
 * node gets 1 Tohm to ground to keep the operating point solvable.

@@ -8,13 +8,29 @@ source [file join $root tester tester.tcl]
 source [file join $root tester measure.tcl]
 
 namespace eval rig {
-    variable session ""
-    variable dvdd 1.2
-    variable vid 0.0
+    variable session  ""
+    variable dvdd     1.2
+    variable vdd      1.2
+    variable vid      0.0
+    variable drive_mv 0.0
+    variable code     16
+    variable test     0
+    variable period   20e-9
+    variable read_at  19.5e-9
+    variable largest  100e-12
+    variable stop_at  0.0
+    variable running  0
+    variable now      0.0
+    variable cycle    0
+    variable decisions 0
+    variable level
+    array set level {}
+
+    # vote noise, differential at the pins, and the TEST-high transfer
     variable noise_sigma_mv 0.0
-    variable noise_seed 1
-    variable frames 0
-    variable period 20e-9
+    variable noise_seed     1
+    variable frames         0
+    variable transfer       1.0
 }
 
 proc rig::need {name} {
@@ -24,10 +40,13 @@ proc rig::need {name} {
     return $::env($name)
 }
 
+# ==============================================================================
+# Session
+# ==============================================================================
+
 # One session for the whole run, so that a mismatch sample keeps its draw
 proc rig::open {} {
     variable session
-    variable dvdd
     set folder [need SIGNOFF_DIR]
     set deck [file join $folder comparator_session.sp]
     set channel [::open $deck w]
@@ -35,139 +54,327 @@ proc rig::open {} {
     puts $channel ".include [need SIGNOFF_HEADER]"
     puts $channel ".include [need SIGNOFF_NETLIST]"
     puts $channel ".include [file join $::root benches comparator_fixture.sp]"
+    # A 100 ps step limit against 50 ps moved trip points by at most 0.03 mV
+    # (bench trim, tt, 27 C, sample 1) for 63 s of CPU in place of 75 s. A
+    # 200 ps limit stopped with 'timestep too small' at vcm. reltol 1e-3
+    # halved the CPU again and moved trip points by up to 0.07 mV, but runs
+    # at ff_hot stopped with 'timestep too small' at vcm, so it was not kept.
     puts $channel ".options method=gear reltol=1e-4 rshunt=1e12"
     puts $channel ".end"
     ::close $channel
     set session [session::open $deck [file join $folder comparator_session.log]]
-    set dvdd [need SIGNOFF_DVDD]
     session::send $session "save v(outp) v(outn) v(inp) v(inn)"
     return $session
 }
 
 proc rig::close {} {
     variable session
+    finish
     session::close $session
 }
 
-# Temperature and supplies; option temp holds until the next reset
+# CPU seconds of this bench, its own and those of every ngspice that it has
+# waited for. Read after rig::close, which waits for the session.
+proc rig::cpu_seconds {} {
+    set channel [::open /proc/self/stat]
+    set fields [split [lindex [split [read $channel] ")"] end]]
+    ::close $channel
+    set ticks 0
+    foreach index {12 13 14 15} {
+        incr ticks [lindex $fields $index]
+    }
+    return [expr {$ticks / 100.0}]
+}
+
+# ==============================================================================
+# Conditions and pins
+# ==============================================================================
+
+# Temperature and supplies apply from the next transient on
 proc rig::conditions {temperature avdd dvdd_level} {
     variable session
     variable dvdd
+    variable vdd
+    finish
     set dvdd $dvdd_level
+    set vdd $avdd
     session::send $session "option temp=$temperature"
     session::send $session "alter vavdd dc=$avdd"
     session::send $session "alter vdvdd dc=$dvdd_level"
     session::send $session "alter vbench dc=$dvdd_level"
     session::send $session "alter vclk pulse = \[ $dvdd_level 0 10n 100p 100p 10n 20n \]"
-    trim_levels
+    levels
 }
 
-namespace eval rig {
-    variable code 16
-    variable test 0
-}
-
-proc rig::trim_levels {} {
-    variable session
+proc rig::levels {} {
     variable dvdd
     variable code
     variable test
     for {set bit 0} {$bit < 5} {incr bit} {
-        set level [expr {($code >> $bit) & 1 ? $dvdd : 0}]
-        session::send $session "alter vtrim$bit dc=$level"
+        pin vtrim$bit [expr {($code >> $bit) & 1 ? $dvdd : 0}]
     }
-    session::send $session "alter vtest dc=[expr {$test ? $dvdd : 0}]"
+    pin vtest [expr {$test ? $dvdd : 0}]
+}
+
+# A pin moves by a 100 ps ramp that starts 0.1 ns after the present time
+# point of a running transient, because an altered dc value would be an
+# ideal step. Between transients it is a constant.
+proc rig::pin {source value} {
+    variable session
+    variable level
+    variable running
+    variable now
+    set value [format %.9e $value]
+    if {$running && [info exists level($source)]} {
+        set begin [expr {$now + 0.1e-9}]
+        set points [list 0 $level($source) [format %.6e $begin] $level($source) [format %.6e [expr {$begin + 0.1e-9}]] $value]
+    } else {
+        set points [list 0 $value]
+    }
+    session::send $session "alter @$source\[pwl\] = \[ $points \]"
+    set level($source) $value
+}
+
+# Between transients every pin is set back to a constant
+proc rig::hold_pins {} {
+    variable level
+    foreach source [array names level] {
+        pin $source $level($source)
+    }
+}
+
+proc rig::set_code {at_code at_test} {
+    variable code
+    variable test
+    if {$at_code != $code || $at_test != $test} {
+        set code $at_code
+        set test $at_test
+        levels
+    }
+}
+
+# Differential source voltage in mV, split evenly about vcm
+proc rig::drive {vid_mv} {
+    variable drive_mv
+    set drive_mv $vid_mv
+    set half [expr {0.5e-3 * $vid_mv}]
+    pin vdp $half
+    pin vdn $half
 }
 
 proc rig::input {vid_mv} {
-    variable session
     variable vid
     set vid $vid_mv
-    set half [expr {0.5e-3 * $vid_mv}]
-    session::send $session "alter vdp dc=$half"
-    session::send $session "alter vdn dc=$half"
+    drive $vid_mv
 }
 
-proc rig::noise {values_mv} {
+# Pin differential over source differential with TEST high, from an
+# operating point. The closed short and rsource divide the source.
+proc rig::measure_transfer {} {
     variable session
-    variable period
-    set points {}
-    set time 0.0
-    foreach value $values_mv {
-        # each value starts with the reset half of its cycle
-        lappend points [format %.4e $time] [format %.6e [expr {1e-3 * $value}]]
-        set time [expr {$time + $period}]
-        lappend points [format %.4e [expr {$time - 0.2e-9}]] [format %.6e [expr {1e-3 * $value}]]
-    }
-    session::send $session "alter @vnoise\[pwl\] = \[ [join $points] \]"
-}
-
-# Decisions of a run of cycles; outp is read 0.5 ns before each rising edge
-proc rig::cycles {count} {
-    variable session
-    variable period
-    set stop [expr {$count * $period}]
-    session::send $session "tran 20p [format %.4e $stop] 0 50p"
-    set decisions {}
-    for {set cycle 0} {$cycle < $count} {incr cycle} {
-        set at [expr {($cycle + 1) * $period - 0.5e-9}]
-        set level [session::measure $session d$cycle "find v(outp) at=[format %.4e $at]"]
-        set other [session::measure $session e$cycle "find v(outn) at=[format %.4e $at]"]
-        if {abs($level - $other) < 0.5 * [need SIGNOFF_VDD]} {
-            error "rig: outputs undecided at [format %.1f [expr {$at * 1e9}]] ns ($level, $other V)"
-        }
-        lappend decisions [expr {$level > $other ? 1 : 0}]
-    }
+    variable transfer
+    variable code
+    variable test
+    finish
+    set saved [list $code $test]
+    set_code $code 1
+    drive 10.0
+    session::send $session "op"
+    set pins [session::value $session "v(inp)-v(inn)"]
     session::send $session "destroy all"
-    return $decisions
+    set transfer [expr {$pins / 10e-3}]
+    if {!($transfer > 0.2 && $transfer <= 1.0)} {
+        error "rig: TEST-high transfer of $transfer is outside 0.2 to 1"
+    }
+    set_code {*}$saved
+    input 0.0
+    return $transfer
 }
 
-# The first decision after the operating point sits about 3 mV off at the
-# end codes, so the second of two equal cycles is the one read.
-proc rig::decide {vid_mv} {
-    input $vid_mv
-    noise {0 0 0}
-    return [lindex [cycles 2] 1]
+# ==============================================================================
+# Cycles
+# ==============================================================================
+
+# One transient carries every decision under the same conditions. The input
+# changes 0.5 ns before the rising edge of each cycle and its decision is
+# read 0.5 ns before the next one. The first cycle after the operating point
+# trips about 3 mV off at the end codes, so it is run and not read.
+proc rig::start {{cycles 2000}} {
+    variable session
+    variable running
+    variable cycle
+    variable period
+    variable read_at
+    variable largest
+    variable stop_at
+    set stop_at [expr {$cycles * $period}]
+    session::send $session "destroy all"
+    session::send $session "delete all"
+    session::send $session "stop when time = [format %.6e $read_at]"
+    session::send $session "tran 20p [format %.4e $stop_at] 0 [format %.4e $largest]"
+    set running 1
+    set cycle 1
+    outputs
 }
 
-# Trip point at a code, TEST as given, noise off
-proc rig::trip {at_code {at_test 0}} {
-    variable code
-    variable test
-    set code $at_code
-    set test $at_test
-    trim_levels
-    return [measure::trip rig::decide -80.0 80.0 13]
+proc rig::finish {} {
+    variable session
+    variable running
+    if {$running} {
+        session::send $session "destroy all"
+        session::send $session "delete all"
+        set running 0
+        hold_pins
+    }
 }
 
-# The tester's view of the device
+proc rig::outputs {} {
+    variable session
+    variable vdd
+    variable cycle
+    variable now
+    set now [session::last $session time]
+    set level [session::last $session "v(outp)"]
+    set other [session::last $session "v(outn)"]
+    if {abs($level - $other) < 0.5 * $vdd} {
+        error "rig: outputs undecided in cycle $cycle ($level, $other V)"
+    }
+    return [expr {$level > $other ? 1 : 0}]
+}
+
+# Decision of the next cycle with the source at vid_mv
+proc rig::cycle {vid_mv} {
+    variable session
+    variable running
+    variable cycle
+    variable period
+    variable read_at
+    variable stop_at
+    variable decisions
+    if {!$running} {
+        start
+    }
+    drive $vid_mv
+    set at [expr {$cycle * $period + $read_at}]
+    if {$at >= $stop_at} {
+        error "rig: transient of [expr {$stop_at / $period}] cycles used up"
+    }
+    session::send $session "stop when time = [format %.6e $at]"
+    session::send $session "resume"
+    incr cycle
+    incr decisions
+    return [outputs]
+}
+
+# Trip point in mV of source differential at a code, TEST as given, searched
+# in the running transient to 0.02 mV and confirmed 1 mV either side.
+# A decision near the trip point follows the decisions before it, by a few
+# tens of uV at tt and by up to 0.6 mV at ff_hot and 125 C, where a run of
+# equal decisions pulls the next one the other way. A fresh operating point
+# for each decision does not remove it, because the latch and SR states of
+# the operating point follow the run before.
+# The first decision after a trim or test change trips up to about 1 mV off
+# (code 16 to 0 at tt), and a decision after a jump of the input keeps about
+# 7 % of the jump (rsource and the array over 10 ns). So cycles at the middle
+# of the bracket are run and not read until what is left of the jump is
+# under 10 uV, at least one.
+proc rig::trip {at_code at_test low high} {
+    variable drive_mv
+    set_code $at_code $at_test
+    set middle [expr {0.5 * ($low + $high)}]
+    set left [expr {abs($middle - $drive_mv)}]
+    cycle $middle
+    while {$left * 0.07 > 0.01} {
+        set left [expr {$left * 0.07}]
+        cycle $middle
+    }
+    return [measure::trip_search rig::cycle $low $high 0.02 1.0]
+}
+
+# ==============================================================================
+# Tester view
+# ==============================================================================
+
 proc rig::device {command args} {
-    variable code
-    variable test
     variable vid
     variable noise_sigma_mv
     variable noise_seed
     variable frames
+    variable transfer
+    variable code
+    variable test
     switch -- $command {
         test {
-            set test [lindex $args 0]
-            trim_levels
+            set_code $code [lindex $args 0]
         }
         trim {
-            set code [lindex $args 0]
-            trim_levels
+            set_code [lindex $args 0] $test
         }
         settle {
-            input $vid
+            cycle $vid
         }
         votes {
             incr frames
-            noise [measure::gaussian [expr {$noise_seed * 1000 + $frames}] 7 $noise_sigma_mv]
-            return [cycles 7]
+            set decisions {}
+            foreach noise [measure::gaussian [expr {$noise_seed * 1000 + $frames}] 7 $noise_sigma_mv] {
+                lappend decisions [cycle [expr {$vid + $noise / $transfer}]]
+            }
+            return $decisions
         }
         default {
             error "rig: unknown device command $command"
         }
     }
     return ""
+}
+
+# ==============================================================================
+# Noise estimate
+# ==============================================================================
+
+# Deck of the noise estimate, with the front-end replica of
+# comparator_noise.sp or another front end in its place
+proc rig::noise_deck {deck header netlist {front_end ""}} {
+    set source [::open [file join $::root benches comparator_noise.sp]]
+    set lines [split [read $source] "\n"]
+    ::close $source
+    set estimate [lsearch -exact $lines "* Estimate"]
+    if {$estimate < 2} {
+        error "rig: comparator_noise.sp has no Estimate section"
+    }
+    if {$front_end eq ""} {
+        set front_end [join [lrange $lines 1 [expr {$estimate - 2}]] "\n"]
+    }
+    set channel [::open $deck w]
+    puts $channel "* comparator noise estimate"
+    puts $channel ".include $header"
+    if {$netlist ne ""} {
+        puts $channel ".include $netlist"
+    }
+    puts $channel $front_end
+    foreach line [lrange $lines [expr {$estimate - 1}] end] {
+        if {![regexp -nocase {^\s*\.end\s*$} $line]} {
+            puts $channel $line
+        }
+    }
+    puts $channel ".end"
+    ::close $channel
+}
+
+# Runs a noise deck and returns its noise_uv
+proc rig::noise_uv {deck} {
+    set log "[file rootname $deck].log"
+    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+        error "rig: the noise estimate failed: $message"
+    }
+    set channel [::open $log]
+    set text [read $channel]
+    ::close $channel
+    if {[regexp -line {^\s*(Error|ERROR)\b.*$} $text line]} {
+        error "rig: the noise estimate failed: $line"
+    }
+    if {![regexp -line {^\s*noise_uv\s*=\s*(\S+)\s*$} $text -> value] || ![string is double -strict $value] || $value <= 0} {
+        error "rig: no noise_uv in $log"
+    }
+    return $value
 }

@@ -61,11 +61,22 @@ xbts    test   tsts   dvdd 0 sg13g2_buf_1
 
 xdut    inp inn clk trim4 trim3 trim2 trim1 trim0 test outp outn avdd 0 vcm comparator
 
-* result flip-flops, plus 3 fF of route each (about 30 um of Metal2)
-xffp    qp     clk    outp   dvdd dvdd 0 sg13g2_dfrbpq_1
-xffn    qn     clk    outn   dvdd dvdd 0 sg13g2_dfrbpq_1
-cwop    outp   0      3f
-cwon    outn   0      3f
+* The converter's load on each output. outp is decision, which drives the
+* A1 pins of the seven dir muxes (one selected at a time) and the D pin of
+* the code-0 latch. outn is decision_n, which drives one inverter. Both get
+* 4 fF of route, 40 um of Metal2 as in the top level.
+vsel    sel    0      {dvdd}
+xmux6   mx6    0      outp   sel    dvdd 0 sg13g2_mux2_1
+xmux5   mx5    0      outp   0      dvdd 0 sg13g2_mux2_1
+xmux4   mx4    0      outp   0      dvdd 0 sg13g2_mux2_1
+xmux3   mx3    0      outp   0      dvdd 0 sg13g2_mux2_1
+xmux2   mx2    0      outp   0      dvdd 0 sg13g2_mux2_1
+xmux1   mx1    0      outp   0      dvdd 0 sg13g2_mux2_1
+xmux0   mx0    0      outp   0      dvdd 0 sg13g2_mux2_1
+xlatch  lq     outp   0      dvdd   dvdd 0 sg13g2_dlhrq_1
+xinvn   ni     outn   dvdd   0      sg13g2_inv_1
+cwop    outp   0      4f
+cwon    outn   0      4f
 
 * The two capacitors of a trim unit meet at a node with no DC path, so every
 * node gets 1 Tohm to ground to keep the operating point solvable.
@@ -80,10 +91,12 @@ cwon    outn   0      3f
 * same sequence that is timed: a full-scale decision of the other sign at 2 ns,
 * then the decision at tfall. A coarse bisection over first decisions (12
 * steps over +-80 mV) centres an 8-step search over +-6 mV (about 50 uV).
-* A wrong or missing decision is reported as 99 ns.
+* Each side leaves one record in decision_sides.txt, and
+* benches/decision_pick.tcl turns the records into time_ns. It reports a
+* wrong or missing decision as 99 ns and fails on a fine bracket that ends at
+* its window, or on a missing or garbled record.
 .control
-set worst = 0
-set worsttrip = 0
+shell rm -f decision_sides.txt
 foreach code 0 31
   alterparam trimset = $code
   alterparam tfall = 70n
@@ -112,6 +125,8 @@ foreach code 0 31
     let highv = $coarsevolt + 0.006
     set low = "$&lowv"
     set high = "$&highv"
+    set windowlow = "$&lowv"
+    set windowhigh = "$&highv"
     repeat 8
       let middle = ($low + $high)/2
       alterparam vsecond = $&middle
@@ -134,7 +149,7 @@ foreach code 0 31
     let last = length(time) - 1
     let halfv = v(half)[0]
     let halfdv = v(halfd)[0]
-    let delay = 99e-9
+    let delay = -1
     meas tran pbefore find v(outp) at=69n > /dev/null
     meas tran nbefore find v(outn) at=69n > /dev/null
     if $side gt 0
@@ -151,17 +166,15 @@ foreach code 0 31
       end
       let delay = hit - edge
     end
-    let delayns = delay*1e9
     let tripmv = $tripvolt*1000
-    echo "* code $code side $side trip $&tripmv mV delay $&delayns ns"
-    if delayns gt $worst
-      set worst = "$&delayns"
-      set worsttrip = "$&tripmv"
-    end
+    let finelow = $low*1000
+    let finehigh = $high*1000
+    let windowlow = $windowlow*1000
+    let windowhigh = $windowhigh*1000
+    echo "side $code $side $&tripmv $&finelow $&finehigh $&windowlow $&windowhigh $&right $&delay" >> decision_sides.txt
   end
 end
-echo "time_ns = $worst"
-echo "trip_mv = $worsttrip"
+shell tclsh $ROOT/benches/decision_pick.tcl decision_sides.txt
 .endc
 
 .end

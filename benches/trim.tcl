@@ -4,77 +4,97 @@
 
 source [file join [file dirname [file normalize [info script]]] comparator_rig.tcl]
 
-# Vote noise
-# ngspice devices are silent in transient, so the search sees a seeded
-# piecewise-linear source sized from the .noise estimate of the same corner.
-proc noise_estimate_uv {} {
-    set folder [rig::need SIGNOFF_DIR]
-    set deck [file join $folder noise.sp]
-    set source [::open [file join $::root benches comparator_noise.sp]]
-    set body [split [read $source] "\n"]
-    close $source
-    set channel [::open $deck w]
-    puts $channel "* comparator noise estimate at $::env(SIGNOFF_CORNER)"
-    puts $channel ".include [rig::need SIGNOFF_HEADER]"
-    puts $channel ".include [rig::need SIGNOFF_NETLIST]"
-    foreach line [lrange $body 1 end] {
-        if {![regexp -nocase {^\s*\.end\s*$} $line]} {
-            puts $channel $line
-        }
-    }
-    puts $channel ".end"
-    close $channel
-    set log [file join $folder noise.log]
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
-        error "trim: the noise estimate failed: $message"
-    }
-    set channel [::open $log]
-    set text [read $channel]
-    close $channel
-    if {![regexp -line {^\s*noise_uv\s*=\s*([-+0-9.eE]+)\s*$} $text -> value] || ![string is double -strict $value] || $value <= 0} {
-        error "trim: no noise_uv in $log"
-    }
-    return $value
-}
+set folder      [rig::need SIGNOFF_DIR]
+set temperature [rig::need SIGNOFF_TEMP]
+set seed        [expr {$env(SIGNOFF_SEED) eq "" ? 1 : $env(SIGNOFF_SEED)}]
 
-set seed [expr {$env(SIGNOFF_SEED) eq "" ? 1 : $env(SIGNOFF_SEED)}]
-set noise_uv [noise_estimate_uv]
+# Vote noise
+# ngspice devices are silent in transient, so the search sees a seeded source
+# sized from the .noise estimate at 27 C and 1.2 V.
+set noise_deck [file join $folder noise.sp]
+rig::noise_deck $noise_deck [rig::need SIGNOFF_HEADER] [rig::need SIGNOFF_NETLIST]
+set noise_uv [rig::noise_uv $noise_deck]
 set rig::noise_sigma_mv [expr {1e-3 * $noise_uv}]
 set rig::noise_seed $seed
 
 rig::open
 
+# ==============================================================================
 # Search at 27 C and 1.2 V
+# ==============================================================================
+
 rig::conditions 27 1.2 1.2
+set transfer [rig::measure_transfer]
 rig::input 0.0
-set runfile [file join $env(SIGNOFF_DIR) trim_run.txt]
+set runfile [file join $folder trim_run.txt]
+file delete $runfile
 tester::trim rig::device $runfile
 set code [tester::read_run $runfile]
 
-# Figures at the run's temperature and supply, code held
-rig::conditions $env(SIGNOFF_TEMP) $env(SIGNOFF_VDD) $env(SIGNOFF_DVDD)
-# Each code's trip point is found once; the found code often repeats one
-# of the four the figures need.
+# ==============================================================================
+# Trip points at the run's temperature and supply, code held
+# ==============================================================================
+
+# Brackets after the first trip point come from it and the step. The step
+# is about 2.5 mV at 27 C and follows absolute temperature, but has reached
+# 4.6 mV at ff_hot and -40 C and 6.5 mV at 125 C, so code 0 is searched from
+# 0.5 to 3 times the reach that the guess gives. The centre step runs up to
+# 1.4 times the mean, so 2.5 mV either side holds every other code. A bracket
+# that misses costs one wider search.
+rig::conditions $temperature [rig::need SIGNOFF_VDD] [rig::need SIGNOFF_DVDD]
+set run_transfer [rig::measure_transfer]
+set guess [expr {2.5 * ($temperature + 273.15) / 300.15}]
+
 set trips [dict create]
-foreach at [list 16 15 0 31 $code] {
+dict set trips 16 [rig::trip 16 0 -10.0 10.0]
+set before [dict get $trips 16]
+set reach [expr {16 * $guess}]
+dict set trips 0 [rig::trip 0 0 [expr {$before - 3.0 * $reach}] [expr {$before - 0.5 * $reach}]]
+set step [expr {($before - [dict get $trips 0]) / 16.0}]
+foreach at [list 31 15 $code] {
     if {![dict exists $trips $at]} {
-        dict set trips $at [rig::trip $at]
+        set expected [expr {$before + ($at - 16) * $step}]
+        dict set trips $at [rig::trip $at 0 [expr {$expected - 2.5}] [expr {$expected + 2.5}]]
     }
 }
-set before [dict get $trips 16]
-set trip_15 [dict get $trips 15]
-set trip_0 [dict get $trips 0]
-set trip_31 [dict get $trips 31]
-set after [dict get $trips $code]
-set figures [measure::trim_figures $trip_0 $before $trip_31]
-rig::close
 
-puts "* vote noise is an estimate from .noise, not a transient noise run"
+# Half step
+# With TEST high the pins see the source times the transfer measured at the
+# run's temperature and supply, so the trip point there is scaled back to the
+# pins before it is compared.
+set half_steps {}
+foreach at {16 15} {
+    set expected [expr {([dict get $trips $at] - 0.5 * $step) / $run_transfer}]
+    set source_trip [rig::trip $at 1 [expr {$expected - 2.5}] [expr {$expected + 2.5}]]
+    set shift [expr {$source_trip * $run_transfer - [dict get $trips $at]}]
+    lappend half_steps $shift
+    puts [format "* code %2d: TEST high moves the trip point by %+.4f mV" $at $shift]
+}
+set boundary_error [expr {[dict get $trips 16] + [lindex $half_steps 0] - 0.5 * ([dict get $trips 15] + [dict get $trips 16])}]
+
+set after [dict get $trips $code]
+set figures [measure::trim_figures [dict get $trips 0] $before [dict get $trips 31]]
+set decisions $rig::decisions
+rig::close
+set cpu [rig::cpu_seconds]
+
+# ==============================================================================
+# Report
+# ==============================================================================
+
+puts "* vote noise is an estimate from .noise at 27 C and 1.2 V, not a transient noise run"
 puts [format "vote_noise_uv = %.3f" $noise_uv]
+puts [format "test_transfer = %.4f" $transfer]
+puts [format "test_transfer_run = %.4f" $run_transfer]
 puts [format "offset_before_mv = %.4f" $before]
-puts [format "offset_untrimmed_mv = %.4f" [expr {0.5 * ($before + $trip_15)}]]
+puts [format "offset_untrimmed_mv = %.4f" [expr {0.5 * ($before + [dict get $trips 15])}]]
 puts [format "trim_code = %d" $code]
 puts [format "offset_after_mv = %.4f" $after]
 puts [format "span_mv = %.4f" [dict get $figures span_mv]]
 puts [format "cover_mv = %.4f" [dict get $figures cover_mv]]
 puts [format "step_mv = %.4f" [dict get $figures step_mv]]
+puts [format "centre_step_mv = %.4f" [expr {[dict get $trips 16] - [dict get $trips 15]}]]
+puts [format "half_step_mv = %.4f" [expr {0.5 * ([lindex $half_steps 0] + [lindex $half_steps 1])}]]
+puts [format "half_step_error_mv = %.4f" $boundary_error]
+puts [format "decisions = %d" $decisions]
+puts [format "cpu_s = %.1f" $cpu]

@@ -24,6 +24,68 @@ proc measure::trip {decide low high steps} {
     return [expr {0.5 * ($low + $high)}]
 }
 
+# Trip point by bisection with overlap
+# Each decision may carry part of the previous input and of the previous
+# decision's kickback, because one run of cycles changes the input between
+# decisions. Every new bracket therefore keeps a margin of its parent's width
+# beyond the midpoint, and the result is confirmed by one decision each side,
+# tolerance away from the final bracket. A bracket that misses the trip point
+# is widened towards the failed end and searched again.
+proc measure::trip_search {decide low high resolution tolerance {attempts 4}} {
+    if {!($high > $low) || !($resolution > 0)} {
+        error "measure: empty bracket $low to $high mV or resolution $resolution"
+    }
+    for {set attempt 1} {$attempt <= $attempts} {incr attempt} {
+        set width [expr {$high - $low}]
+        set a $low
+        set b $high
+        set lowest_one Inf
+        set highest_zero -Inf
+        while {$b - $a > $resolution} {
+            set middle [expr {0.5 * ($a + $b)}]
+            set margin [expr {0.05 * ($b - $a)}]
+            if {[decision $decide $middle]} {
+                set b [expr {min($b, $middle + $margin)}]
+                set lowest_one [expr {min($lowest_one, $middle)}]
+            } else {
+                set a [expr {max($a, $middle - $margin)}]
+                set highest_zero [expr {max($highest_zero, $middle)}]
+            }
+        }
+        set at_a [decision $decide [expr {$a - $tolerance}]]
+        set at_b [decision $decide [expr {$b + $tolerance}]]
+        if {$at_a} {
+            set lowest_one [expr {min($lowest_one, $a - $tolerance)}]
+        }
+        if {!$at_b} {
+            set highest_zero [expr {max($highest_zero, $b + $tolerance)}]
+        }
+        if {$highest_zero > $lowest_one + $tolerance} {
+            error "measure: decisions fall with the input, 1 at $lowest_one mV and 0 at $highest_zero mV"
+        }
+        if {$at_a == 0 && $at_b == 1} {
+            return [expr {0.5 * ($a + $b)}]
+        }
+        if {$at_a == 1} {
+            set high [expr {$a + $resolution}]
+            set low [expr {$low - $width}]
+        } else {
+            set low [expr {$b - $resolution}]
+            set high [expr {$high + $width}]
+        }
+        puts [format "* trip search widened to %.3f to %.3f mV" $low $high]
+    }
+    error "measure: trip point not found in $attempts brackets, last $low to $high mV"
+}
+
+proc measure::decision {decide vid} {
+    set result [{*}$decide $vid]
+    if {$result ni {0 1}} {
+        error "measure: decision '$result' at $vid mV is not 0 or 1"
+    }
+    return $result
+}
+
 # Trim figures from the trip points at codes 0, 16 and 31
 # span is the smaller shift from the centre code to either end; cover is the
 # distance from zero to the nearer end of the reachable trip points, positive
@@ -73,19 +135,27 @@ proc measure::code_of {levels threshold} {
 }
 
 # Power of the supply pins over a window
-# pins is a list of {volts charge} with charge in coulombs drawn from the
-# source. A pin that returns charge counts as zero, never as a credit.
+# pins is a list of {volts charge ?draws?} with charge in coulombs drawn from
+# the source. A pin that returns charge counts as zero, never as a credit.
+# A pin marked draws must take charge from its source. A flipped current sign
+# would otherwise clamp every supply to zero and read as a low power.
 proc measure::power_uw {pins seconds} {
-    if {$seconds <= 0} {
+    if {![string is double -strict $seconds] || $seconds <= 0} {
         error "measure: power window of $seconds s"
     }
     set total 0.0
     foreach pin $pins {
-        lassign $pin volts charge
+        lassign $pin volts charge draws
         if {![string is double -strict $volts] || ![string is double -strict $charge]} {
             error "measure: pin '$pin' is not volts and charge"
         }
+        if {$draws ne "" && $draws && $charge <= 0} {
+            error "measure: pin at $volts V returns [format %.4g $charge] C, but it must draw"
+        }
         set total [expr {$total + $volts * max(0.0, $charge)}]
+    }
+    if {$total <= 0} {
+        error "measure: no pin draws any charge"
     }
     return [expr {1e6 * $total / $seconds}]
 }
@@ -102,4 +172,57 @@ proc measure::gaussian {seed count sigma} {
         lappend samples [expr {$sigma * $radius * sin(6.283185307179586 * $v)}]
     }
     return [lrange $samples 0 [expr {$count - 1}]]
+}
+
+# Decision bench records
+# One line a side: side CODE SIDE TRIP_MV FINE_LOW_MV FINE_HIGH_MV
+# WINDOW_LOW_MV WINDOW_HIGH_MV RIGHT DELAY_S. A wrong decision (RIGHT 0)
+# counts as 99 ns. A fine bracket that ends at its window means the trip
+# point lay outside it, so the time was taken at the wrong input.
+proc measure::decision_side {line} {
+    set fields [regexp -all -inline {\S+} $line]
+    if {[llength $fields] != 10 || [lindex $fields 0] ne "side"} {
+        error "measure: decision record '$line' is not a side record"
+    }
+    lassign $fields - code side trip fine_low fine_high window_low window_high right delay
+    foreach value [lrange $fields 1 end] {
+        if {![string is double -strict $value]} {
+            error "measure: decision record '$line' holds '$value'"
+        }
+    }
+    if {$right ni {0 1}} {
+        error "measure: decision record '$line' has right '$right'"
+    }
+    if {!($fine_low < $trip && $trip < $fine_high)} {
+        error "measure: trip point $trip mV lies outside its fine bracket in '$line'"
+    }
+
+    # A wrong or missing decision is the worst figure there is, so it stands
+    # even where no trip point was found, as when no decision ever forms.
+    if {!$right} {
+        return [list $code $side $trip 99.0]
+    }
+    set edge [expr {1e-4 * ($window_high - $window_low)}]
+    if {$fine_low <= $window_low + $edge || $fine_high >= $window_high - $edge} {
+        error "measure: fine bracket $fine_low to $fine_high mV ends at its window $window_low to $window_high mV"
+    }
+    if {$delay <= 0} {
+        error "measure: decision record '$line' has a delay of $delay s"
+    }
+    return [list $code $side $trip [expr {1e9 * $delay}]]
+}
+
+# Slowest side: {time_ns trip_mv}
+proc measure::slowest {records} {
+    if {[llength $records] == 0} {
+        error "measure: no decision records"
+    }
+    set worst ""
+    foreach record $records {
+        lassign $record code side trip time
+        if {$worst eq "" || $time > [lindex $worst 0]} {
+            set worst [list $time $trip]
+        }
+    }
+    return $worst
 }

@@ -7,8 +7,9 @@
 
 set root    [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 set tests   $root/tests/logic
-set work    $root/build/logic/tests
-set netlist $root/build/logic/sar_logic.v
+set work    $root/build/logic_tests
+set netlist $work/sar_logic.v
+set spice   $work/sar_logic.spice
 
 if {![info exists ::env(PDK_ROOT)]} {
   puts "FAIL PDK_ROOT is not set"
@@ -81,13 +82,29 @@ foreach name {iverilog vvp yosys} {
 # Synthesis
 # ==============================================================================
 
+# Bench adc reads build/logic in the same sign-off run, so the tests
+# synthesise into their own folder through a copy of the script whose root
+# and output folder are rewritten. A copy that did not take both fails.
 set ::env(TMPDIR) /tmp
 file delete $netlist
-lassign [run $work/synth.log yosys -q -c $root/scripts/synth_logic.tcl] status output
-if {$status != 0 || ![file exists $netlist]} {
-  note FAIL synthesis "yosys exit $status, see $work/synth.log"
+set handle [open $root/scripts/synth_logic.tcl r]
+set script [read $handle]
+close $handle
+set rewritten 0
+incr rewritten [regsub -line {^set root .*$} $script "set root    [list $root]" script]
+incr rewritten [regsub -line {^set out .*$} $script "set out     [list $work]" script]
+if {$rewritten != 2} {
+  note FAIL synthesis "scripts/synth_logic.tcl no longer sets root and out on lines of their own"
 } else {
-  note PASS synthesis "build/logic/sar_logic.v"
+  set handle [open $work/synth_logic.tcl w]
+  puts -nonewline $handle $script
+  close $handle
+  lassign [run $work/synth.log yosys -q -c $work/synth_logic.tcl] status output
+  if {$status != 0 || ![file exists $netlist]} {
+    note FAIL synthesis "yosys exit $status, see $work/synth.log"
+  } else {
+    note PASS synthesis [file tail $netlist]
+  }
 }
 
 # ==============================================================================
@@ -142,7 +159,6 @@ foreach {view source} [list rtl $root/rtl/sar_logic.sv gates $netlist] {
 set ports {clk start reset test decision sample cmp_clk en6 en5 en4 en3 en2 en1 en0 dir6 dir5 dir4 dir3 dir2 dir1 dir0 dirn6 dirn5 dirn4 dirn3 dirn2 dirn1 dirn0 code7 code6 code5 code4 code3 code2 code1 code0 done dvdd vss}
 set storage_types {sg13g2_dfrbp_1 sg13g2_dfrbpq_1 sg13g2_dlhrq_1 sg13g2_lgcp_1}
 set storage_limit 28
-set spice $root/build/logic/sar_logic.spice
 
 proc read_file {path} {
   set handle [open $path r]
@@ -160,7 +176,7 @@ proc write_file {path text} {
 if {![file exists $netlist]} {
   note FAIL spice_view "$netlist is missing"
 } else {
-  lassign [run $work/spice.log tclsh $root/scripts/logic_spice.tcl] status output
+  lassign [run $work/spice.log tclsh $root/scripts/logic_spice.tcl $netlist $spice] status output
   if {$status != 0 || ![file exists $spice]} {
     note FAIL spice_view "logic_spice exit $status, see $work/spice.log"
   } else {
