@@ -2,13 +2,14 @@
 # Makefile   Build, test and sign-off of gyrtrimsar
 # ------------------------------------------------------------------------------
 
+SHELL   := /bin/bash
 SIGNOFF ?= signoff
 TCLSH   ?= tclsh
 YOSYS   ?= yosys
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 
-.PHONY: all logic generated test test-tcl test-logic test-tester convert signoff pending clean
+.PHONY: all logic layout rules generated test test-steps test-tcl test-logic test-tester convert signoff pending adc-sweep crossings clean
 
 all: logic
 
@@ -38,33 +39,89 @@ generated: build/generated/cdac.spice
 	diff -u cells/cdac.spice build/generated/cdac.spice
 
 # ==============================================================================
+# Comparator layout and rule measurement
+# ==============================================================================
+
+MAGIC   ?= magic
+PYTHON  ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+# Draws build/layout/comparator.mag and .gds; both configurations read it
+layout: build/layout/comparator.mag
+
+build/layout/comparator.mag: layout/comparator.tcl
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/comparator.tcl
+
+# LU.b and wide-metal spacing on the drawn comparator, then the script's own tests
+rules: layout
+	$(PYTHON) scripts/measure_rules.py build/layout/comparator.gds comparator
+	$(PYTHON) tests/rules/test_measure_rules.py
+
+# ==============================================================================
 # Tests
 # ==============================================================================
 
 test-tcl:
 	$(TCLSH) tests/tester.test.tcl
+	$(TCLSH) tests/measure.test.tcl
+	$(TCLSH) tests/noise.test.tcl
 
 test-logic: logic
 	$(TCLSH) tests/logic/run_tests.tcl
 
 # Tester cases on the comparator at tt; listed misses do not fail the build
-test-tester:
+test-tester: logic layout
 	$(TCLSH) tests/tester_cases.tcl
 
-convert: logic
+convert: logic layout
 	$(TCLSH) tests/convert.tcl
 
 pending:
 	@echo "Open items (signoff/pending), printed in full:"
 	@cat signoff/pending
 
-signoff: logic build/generated/cdac.spice pending
-	@for config in $(CONFIGS); do \
+# Both configurations run at once, because the comparator's single-threaded
+# DRC would otherwise leave cores idle. Each log is printed whole at the end.
+signoff: logic layout build/generated/cdac.spice pending
+	@mkdir -p build/logs; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		$(SIGNOFF) run $$config > build/logs/signoff_$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
 		echo "== $(SIGNOFF) run $$config"; \
-		$(SIGNOFF) run $$config || exit 1; \
-	done
+		cat build/logs/signoff_$$name.log; \
+	done; \
+	exit $$status
 
-test: generated test-tcl test-logic test-tester signoff
+# The trim cases and sign-off share the cores; the tests before them are short.
+test-steps: generated test-tcl test-logic rules
+	@$(MAKE) --no-print-directory -j 2 test-tester signoff
+
+# Recorded sweep of bench adc over twelve other inputs and five mismatch
+# samples, outside CI; results in doc/adc_sweep.rst
+adc-sweep: logic layout
+	$(TCLSH) tests/adc_sweep.tcl
+
+# Shortest analog benches at the crossings that the corners leave out, outside
+# sign-off; results in doc/crossings.rst
+crossings: layout
+	$(TCLSH) scripts/crossings.tcl
+
+# The CPU total counts every process that make waited for, ngspice included.
+# times runs in this shell, because in a pipe it would count a subshell.
+test:
+	@start=$$(date +%s); status=0; \
+	$(MAKE) --no-print-directory test-steps || status=$$?; \
+	mkdir -p build; times > build/cpu_times.txt; \
+	awk -v wall=$$(( $$(date +%s) - start )) 'NR == 2 { \
+		split($$1, user, /[ms]/); split($$2, kernel, /[ms]/); \
+		cpu = user[1] + user[2] / 60 + kernel[1] + kernel[2] / 60; \
+		printf "make test: CPU total %.1f min (user %.1f, system %.1f), wall %.1f min\n", \
+			cpu, user[1] + user[2] / 60, kernel[1] + kernel[2] / 60, wall / 60 }' build/cpu_times.txt; \
+	exit $$status
 
 clean:
 	rm -rf build

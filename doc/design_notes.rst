@@ -2,9 +2,10 @@
 gyrtrimsar Design Notes
 =====================================
 
-Each failure met while building the first circuit is kept here with its
-cause and the fix that the design or its benches now carry. Figures name the
-bench and corner that showed them. All runs are schematic runs.
+Each failure met while building the converter is kept here with its cause
+and the fix that the design or its benches now carry. Figures name the bench
+and corner that showed them. Runs of the comparator name whether they used its
+schematic or its extraction; every other block is a schematic.
 
 1. Circuits
 ===========
@@ -69,12 +70,81 @@ taken, because it left little margin.
 ----------------------------------------
 
 Design bench sampling at ff_hot gave a largest terminal voltage of 1.60 V
-against the 1.5 V that the design allows (1.56 V at tt). Printing every
-device pair showed it between drain and source of the cascode of the gate
-pull-down, whose drain is the boosted gate. The
-same run gave a differential error of 0.95 LSB 5 ns after the switch opens,
-against 0.17 LSB at tt. Neither is fixed yet, and both are listed in
-``signoff/pending``. Bench adc at ff_hot reads every input exactly.
+against the 1.5 V that the design allows (1.56 V at tt), between drain and
+source of the cascode of the gate pull-down, and a differential error of
+0.95 LSB 5 ns after the switch opens. Two causes were found. The shunt sensed
+the cascode node, which falls within 30 ps of the grounding while the switch
+gate is still high, so the middle node was pulled towards VCM through a
+conducting switch. The pull-down also started together with the grounding,
+while the gate was still at 2.1 V. The shunt now senses the gate itself
+through a small NMOS with its gate at AVDD, and the pull-down waits for a
+delay after the grounding. Bench sampling, now loaded by the real comparator
+on both plates, gives 1.30, 1.18 and 1.47 V at tt, ss_cold and ff_hot, with
+the shunt closing 0.06 to 0.16 ns after the gate is low.
+
+1.6 Boost capacitor drained by the delayed pull-down
+----------------------------------------------------
+
+The first delayed pull-down delayed both of its edges, so at the start of
+sampling it still pulled on the gate while the boost capacitor drove it. At
+ff_hot the n-side gate sat at 1.12 V in place of 1.25 V and boost_top sat
+0.2 V below AVDD, which forward-biased the source junction of the recharge
+device into its well, and settling at ff_hot went from 0.03 to 0.15 LSB. The
+pull-down is now the NOR of sample and the delayed grounding, so sample
+releases it at once (settling 0.03 LSB at ff_hot).
+
+1.7 Delay stage and sense node past the rails
+---------------------------------------------
+
+The NOR's edges coupled into the weak nodes of the delay chain and drove one
+0.35 V past the rails, putting 1.67 V across an inverter at ff_hot. A
+minimum MIM on each long stage and two buffer inverters brought the largest
+voltage to 1.47 V. A 0.5 um hold-up device on the gate sense dumped its
+channel charge when it turned off and lifted the sense node 0.27 V above
+AVDD (1.59 V on a NOR device); it is now of minimum length.
+
+1.8 Charge injection against the top-plate parasitic
+----------------------------------------------------
+
+Narrowing the T-switch cuts its drain capacitance on the top plate but not
+the differential charge injection, because the outer device's charge reaches
+the plate for longer at the low input. With 9 um outer and 22 um inner
+devices the injection was 0.049, 0.068 and 0.106 LSB at tt, ss_cold and
+ff_hot, but the whole top plate carried 39.0 to 43.1 fF on the comparator's
+schematic. With 18 um and 10 um it is 32.4 to 35.0 fF and the injection
+0.19, 0.10 and 0.31 LSB. Injection and the top-plate gain error both enlarge
+full-scale codes at tt and ff_hot, so they add, and their sum is lower for
+18/10 at every corner (0.33, 0.11 and 0.57 LSB against 0.43, 0.17 and
+0.64 LSB). The 18/10 sizing is kept and the injection is listed in
+``signoff/pending`` with the eight sizings tried.
+
+1.9 Trim step on the extraction
+-------------------------------
+
+The first extraction of the drawn comparator gave a trim step of 0.35 mV at
+tt, against 2.35 mV on its schematic. One far-plate switch per bit, routed
+across the array, put about 100 fF on each far node, so an off unit still
+coupled most of its capacitance. Each unit now has its own far-plate switch
+beside it (0.90 mV). Gate lines under the integrating-node plates took about
+3 fF from each node and were moved out of each band, and the fixed load was
+removed (1.22 mV). A doubled reference current gave 1.43 mV and a 24x tail
+1.61 mV. The unit still switches only 0.36 fF of its 1.075 fF, because its
+far node carries about 1.3 fF and its middle node about 0.5 fF, and each
+integrating node carries about 45 fF of wiring. Bench trim on the
+extraction gives a span of 24.39 mV at tt and 15.07 mV at ss_cold and
+-40 C, against 24 mV, and the row is listed with these attempts. A larger
+contrast needs the far node on the upper plate with less under it, a larger
+unit with a faster tail, or a much shorter integrating node.
+
+1.10 Decision time on the extraction
+------------------------------------
+
+The extracted comparator first took 7.1 ns at ss_cold. Trunks at the far
+left of the cell gave clkd 44 fF and the SR inputs 37 fF. The trunks now run
+over the device rows, with the clock buffers and SR latch beside the latch
+(clkd 22 fF, SR inputs 14 to 15 fF), and the bias current was doubled with a
+24x tail, which gives 5.63 ns at ss_cold, 2.43 ns at tt and 1.58 ns at
+ff_hot (``signoff run`` of the comparator configuration).
 
 2. Logic
 ========
@@ -143,3 +213,99 @@ CPU) and still failed, because ``signoff sim`` exits non-zero while row
 model_agreement, which reads the same bench, is not measured. The target
 now takes the lines that bench adc printed and fails only when fewer than
 eight codes or no code_error_lsb line came back.
+
+3.6 Vote noise a third of its estimate
+--------------------------------------
+
+The noise deck drove half of the differential input and ran at the run's
+temperature and supply, so it reported half the input-referred noise and a
+different figure at each temperature of one sample. It now drives the whole
+differential at 27 C and 1.2 V (231 uV at tt on the comparator's schematic,
+against 116 uV before), and the search's source is divided by the transfer
+from the source to the pins measured with TEST high (0.74 to 0.90, by
+comparator version). A known-answer test on a kit resistor (4kTR) matches
+to 0.001%. Both samples run at tt then gave the same code at -40, 27 and
+125 C.
+
+3.7 Search at reltol 1e-3 stopped on a mismatch sample
+-------------------------------------------------------
+
+Bench adc with a mismatch sample at tt stopped with 'timestep too small' at
+node xbclk.net1, 301 ns into the test-mode search, which ran at reltol 1e-3.
+The same sample converted within 1 LSB with the whole session at 1e-4, which
+the bench now uses. Ramped trim and test edges and pin capacitances on the
+references and inputs (200 fF and 100 fF, route estimates) remove ideal steps
+and near-zero time constants as well, but were not tried on their own.
+
+3.8 Decisions that remember the ones before
+-------------------------------------------
+
+In one continuous transient a trip point moves with the decisions before
+it, by tens of uV at tt and up to 1 mV at ff_hot and 125 C at codes 0 and
+31, where a run of equal decisions pulls the next one the other way. The
+first decision after a trim change was 1 mV off, and a decision after an
+input jump kept about 7% of the jump. The trim rig adds settle cycles after
+a code change or a large input jump, and confirms every trip point with a
+decision 1 mV either side. The likely cause in the circuit is the charge
+left on the floating far plates of off trim units. It is listed in
+``signoff/pending``.
+
+3.9 Listed tester miss had no noise to blame
+--------------------------------------------
+
+The tester case 0.1 mV inside the boundary of codes 18 and 19 found code 19,
+and the list blamed vote noise, though that bench injects none. With the
+trip points and the search measured in one transient, the TEST-high
+boundary of code 19 lies 0.032 mV (first comparator) and 0.080 mV (drawn
+comparator's schematic) below the midpoint of codes 18 and 19, and the case
+passes. The old miss came from the first rig, which started every vote
+frame from an operating point of its own (section 1.3). On the extracted
+comparator the same case misses again for a measured reason: with TEST high
+code 19 trips 0.117 mV below the midpoint of codes 18 and 19, so the half-step
+unit moves the trip point by less than half of the local step there. A second
+case, offset 19.1 mV, leaves 1.025 mV at code 29 against half the mean step
+(0.802 mV), because the steps near the end of the range are larger than the
+mean. Both stay in as listed misses, pinned to their results.
+
+3.10 Tester cases and the run file
+----------------------------------
+
+Once the tester refused to write over an existing run file, bench
+tester_check stopped at its second case, because every case wrote the same
+file. The bench now removes the run file before each search.
+
+4. Layout
+=========
+
+4.1 Design-rule faults of the first drawing
+-------------------------------------------
+
+The kit's deck found four kinds of fault in the first drawing of the
+comparator. A gate bar drawn level with the generator's gate contacts sat
+0.14 um under the source and drain metal of a 0.15 um finger (M1.b), so the
+bar now runs 0.3 um below the contacts. Metal1 column extensions overhung
+their ends and touched the gate pads, so the columns now start at the device
+centre. Lone via pads were under the minimum area (M2.d, M4.d) and pads on
+thinner wires left notches (M2.b), so wires are as wide as their pads with a
+minimum length, and stack pads are 0.5 by 0.3 um. A 24-finger tail in one
+well broke LU.a, so it is split in two with a well tie at least every 15 um.
+
+4.2 Resistor PCell not found
+----------------------------
+
+KLayout writes a library proxy only under a holder cell, and the kit's
+SG13_dev library loads only when ``KLAYOUT_PATH`` points at
+``libs.tech/klayout/tech``. The drawing script sets both before it reads the
+bias resistor into Magic.
+
+4.3 No well capacitance in the extraction
+-----------------------------------------
+
+Magic's extraction of the kit carries no n-well capacitance, so the com well
+of the input pair (178 um2 with 73 um of edge, about 31 fF at 1 V) is in no
+simulation. The schematic cannot carry an estimate either, because an ideal
+capacitor fails LVS. A schematic run with 20 fF on com took 0.09 ns longer at
+ss_cold (2.76 against 2.85 ns), so 31 fF is expected to cost about 0.14 ns
+against the 0.37 ns of margin on the extraction. It is listed in
+``signoff/pending``.
+

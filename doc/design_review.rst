@@ -232,3 +232,173 @@ the specification and the changed plan, with the findings in section 3.
        raises the trip point, the unit lowers it by half a step, and a bit
        is kept when most votes are high.
      - Tester cases of both signs (bench tester_check).
+
+4. Review of the first build
+============================
+
+The first whole circuit was read as netlists and benches, run by its CI in a
+clean clone, and tried as a new user would, by reviewers with no part in it.
+Circuit cases were worked from the netlists and, where marked, one short run
+at one corner. The table below gives each finding with the fix that the
+design or its benches now carry and the run that covers it. Runs named
+``signoff sim`` were made one bench at one corner while building, on the
+schematic unless the extraction is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - F1
+     - The shunt senses the pull-down's cascode node, which falls 110 ps
+       before the switch gate, so the middle node is pulled towards VCM
+       through a conducting switch (ff_hot).
+     - Serious
+     - The shunt senses the switch gate itself through a small NMOS with
+       its gate at AVDD and a minimum-length hold-up.
+     - shunt_wait_ns of bench sampling, with the real comparator on both
+       plates: 0.097, 0.162 and 0.062 ns at tt, ss_cold and ff_hot, and
+       0.09 to 0.16 ns at the four crossings.
+   * - F2
+     - 38 um of T-switch leaves 0.33 LSB of differential charge on the
+       array at ff_hot against 0.05 LSB.
+     - Serious
+     - Eight sizings tried. 18 um outer and 10 um inner kept, because with
+       the top-plate gain error it gives the smaller total error. Not met.
+     - inject_lsb of bench sampling: 0.190, 0.096 and 0.305 LSB at tt,
+       ss_cold and ff_hot. Listed as sampling_injection in
+       ``signoff/pending``.
+   * - F3
+     - The gate pull-down starts with the grounding while the gate is at
+       2.11 V, so its cascode sees 1.60 V.
+     - Serious
+     - The pull-down waits for a delay chain after the grounding and is
+       released by sample at once.
+     - stress_v of bench sampling: 1.302, 1.177 and 1.473 V at tt,
+       ss_cold and ff_hot, and at most 1.473 V at the crossings.
+   * - F4
+     - The comparator's input is 26.1 fF a side, so the top-plate parasitic
+       is 41 to 43 fF against 30 plus or minus 9 fF.
+     - Serious
+     - Bench top_plate measures both against a known cap_cmim. The switch
+       was narrowed to 5.6 to 6.8 fF, which brings the plate to 32.4 to
+       35.0 fF on the comparator's schematic. The extraction adds about
+       10 fF on each input, so the plate is 43.0 to 46.6 fF there. Not met.
+     - Bench top_plate at tt, ss_cold and ff_hot, on the schematic and the
+       extraction. Listed as comparator_input_capacitance.
+   * - F5
+     - The noise deck drives half the differential and runs at the run's
+       temperature, and the TEST short divides the search's source.
+     - Serious
+     - The deck drives the full differential at 27 C and 1.2 V, and the
+       source is divided by the transfer measured with TEST high.
+     - ``tests/noise.test.tcl`` (4kTR of a kit resistor, which fails on a
+       factor of 2); vote_noise_uv and test_transfer of bench trim; one
+       sample's code the same at -40, 27 and 125 C (bench trim at tt, two
+       samples, schematic).
+   * - F6
+     - The tester case 0.1 mV inside a step boundary found the farther code
+       with no vote noise in its bench.
+     - Serious
+     - Bench trim prints half_step_mv and half_step_error_mv. With trip
+       points and the search in one transient, the TEST-high boundary lies
+       0.03 to 0.08 mV below the midpoint on the schematic, and 0.117 mV
+       below it on the extraction, where the case misses for that reason.
+     - half_step_mv of bench trim; bench tester_check at tt (6 passed on
+       the schematic, 4 passed and 2 listed misses on the extraction, each
+       pinned to its result).
+   * - F7
+     - Own tests that cannot fail for the slip they target.
+     - Serious
+     - Asymmetric bit pattern, garbled run files signed again so each
+       check runs, make convert compares the codes, the listed miss pinned
+       to its result, a power guard, DONE required to be eight, known
+       answers for the decision bench's pick in both orders, its 99 ns
+       path and its fine bracket.
+     - ``tests/tester.test.tcl``, ``tests/measure.test.tcl``,
+       ``tests/convert.tcl``, ``tests/tester_cases.tcl``.
+   * - F8
+     - The logic tests rebuild build/logic while bench adc reads it.
+     - Serious
+     - The tests build into build/logic_tests.
+     - ``tests/logic/run_tests.tcl`` in the CI run, where both benches run
+       in one ``signoff run``.
+   * - F9
+     - The trim span has 4.5% margin before extraction, and a series unit's
+       middle node may cut the step by a third.
+     - Serious
+     - Units joined at their top plates, a far-plate switch for each unit,
+       fixed load removed, reference doubled and tail 24x. The span on the
+       extraction is still short at ss_cold and -40 C.
+     - Row trim_span on the extraction: 24.39 mV at tt, 15.07 mV at
+       ss_cold and -40 C. Listed with its attempts.
+   * - F10
+     - make test took 193 CPU-minutes and does not fit a two-core CI.
+     - Serious
+     - One continuous transient in the trim rig, narrow brackets, a 100 ps
+       step compared with 50 ps, and the two configurations run at once.
+       The extraction made each run slower, and the budget is not met.
+     - The CPU total printed at the end of make test. Listed as
+       trim_run_time, adc_run_time and cpu_budget.
+   * - F11
+     - The com well and the boosted well carry no capacitance.
+     - Minor
+     - 6 fF on the boosted well of the switch. The com well cannot be
+       carried by the extraction or the drawn schematic.
+     - Bench sampling; a schematic run with 20 fF on com (0.09 ns at
+       ss_cold). Listed as well_capacitance.
+   * - F12
+     - The TEST short is not a T-switch and its on-resistance is nearer
+       5 kohm.
+     - Minor
+     - A T-switch whose middle node goes to VCM while TEST is low, with a
+       path to VCM kept while TEST is high, and its measured resistance in
+       the comment (4.0 kohm at tt).
+     - Bench adc's search in test mode with VINP at 1 V and VINN at 0 V
+       (code 17 at tt and ss_cold on the extraction).
+   * - F13
+     - The bias follows AVDD and ten samples never reach the three-sigma
+       part.
+     - Minor
+     - The twenty-sample run was made. The bias was doubled for speed on
+       the extraction, not made less tied to the supply.
+     - Deck comparator_offset, twenty samples at tt: sigma 1.878 mV,
+       above the 1.8 mV of the plan. Listed as offset_sigma_run.
+   * - F14
+     - An off unit leaves its switch's junction in series, so the centre
+       step is 1.4 times the mean.
+     - Minor
+     - A far-plate switch for each unit.
+     - centre_step_mv of bench trim: 1.055 times the mean on the schematic.
+       On the extraction the centre step is 0.69 times the mean (1.12
+       against 1.61 mV), within the half step of the search.
+   * - F15
+     - The decision bench loads each output with one flip-flop and 3 fF.
+     - Minor
+     - Seven sg13g2_mux2_1 inputs and a sg13g2_dlhrq_1 on outp, one
+       sg13g2_inv_1 on outn, 4 fF of route each.
+     - Row decision_time: 2.43, 5.63 and 1.58 ns at tt, ss_cold and
+       ff_hot on the extraction.
+   * - F16
+     - No set-up or integration section, a silent 25-minute convert, a
+       failed rerun that deletes the last good run, codes outside 0 to 31
+       applied modulo 32, a run file overwritten silently.
+     - Minor
+     - README sections 3 and 4; make convert prints progress and one
+       verdict and keeps the last good run; the tester refuses codes
+       outside 0 to 31, writes a partial file while it searches and never
+       writes over a run file.
+     - ``tests/tester.test.tcl``; make convert.
+   * - F17
+     - Bench adc stopped with 'timestep too small' in 2 of 5 runs on other
+       inputs and samples.
+     - Serious
+     - The search ran at reltol 1e-3. The whole session now runs at 1e-4,
+       with pin capacitances on the references and inputs and ramped
+       trim and test edges.
+     - The failed sample converted within 1 LSB when run again at 1e-4
+       (``doc/adc_sweep.rst``, 3 of 6 runs). Listed as adc_sweep.

@@ -14,16 +14,27 @@ namespace eval tester {
     variable format "gyrtrimsar trim run 1"
 }
 
+# Trim code range
+# A code outside 0 to 31 would reach the pins modulo 32, so it is refused.
+proc tester::check_code {code} {
+    variable bits
+    if {![string is integer -strict $code] || $code < 0 || $code >= (1 << $bits)} {
+        error "tester: trim code '$code' is outside 0 to [expr {(1 << $bits) - 1}]"
+    }
+    return $code
+}
+
 # Search from the top bit down
 # A bit stays set when most votes say outp high: the trip point in test mode,
 # half a step below the normal one, still lies below zero at that code.
-proc tester::search {device} {
+# Each step goes to the partial run file as soon as it is decided.
+proc tester::search {device {partial ""}} {
     variable bits
     variable votes
     set code 0
     set record {}
     for {set bit [expr {$bits - 1}]} {$bit >= 0} {incr bit -1} {
-        set trial [expr {$code | (1 << $bit)}]
+        set trial [check_code [expr {$code | (1 << $bit)}]]
         {*}$device trim $trial
         set decisions [{*}$device votes]
         if {[llength $decisions] != $votes} {
@@ -40,39 +51,73 @@ proc tester::search {device} {
         if {$keep} {
             set code $trial
         }
-        lappend record [list $bit $trial [join $decisions ""] $keep]
+        set step [list $bit $trial [join $decisions ""] $keep]
+        lappend record $step
+        if {$partial ne ""} {
+            puts $partial [step_line $step]
+            flush $partial
+        }
     }
     return [list $code $record]
 }
 
 # Whole tester flow: TEST up, one settling frame, search, TEST down, code held
+# The run file is never written over. The steps go to RUNFILE.partial while
+# the search runs, so an interrupted search leaves its votes behind, and the
+# finished file takes its name by one rename.
 proc tester::trim {device runfile} {
-    {*}$device test 1
-    {*}$device settle
-    lassign [search $device] code record
-    {*}$device trim $code
-    {*}$device test 0
+    variable format
+    if {[file exists $runfile]} {
+        error "tester: run file $runfile exists already; move it away first"
+    }
+    set partial_name "$runfile.partial"
+    set partial [open $partial_name w]
+    puts $partial $format
+    flush $partial
+    if {[catch {
+        {*}$device test 1
+        {*}$device settle
+        lassign [search $device $partial] code record
+        {*}$device trim [check_code $code]
+        {*}$device test 0
+    } message options]} {
+        puts $partial "stopped: [lindex [split $message \n] 0]"
+        close $partial
+        return -options $options $message
+    }
+    close $partial
     write_run $runfile $code $record
+    file delete $partial_name
     return $code
 }
 
-proc tester::write_run {runfile code record} {
+proc tester::step_line {step} {
+    lassign $step bit trial decisions keep
+    return [format "step %d trial %2d votes %s keep %d" $bit $trial $decisions $keep]
+}
+
+# Signed text of a run file
+proc tester::run_text {code record} {
     variable format
-    set channel [open $runfile w]
-    puts $channel $format
+    set body "$format\n"
     foreach step $record {
-        lassign $step bit trial decisions keep
-        puts $channel [format "step %d trial %2d votes %s keep %d" $bit $trial $decisions $keep]
+        append body "[step_line $step]\n"
     }
-    puts $channel "code $code"
+    append body "code $code\n"
+    return "${body}check [checksum $body]\nend\n"
+}
+
+# Written beside the run file and renamed, so a reader never sees half a file
+proc tester::write_run {runfile code record} {
+    check_code $code
+    if {[file exists $runfile]} {
+        error "tester: run file $runfile exists already; move it away first"
+    }
+    set temporary "$runfile.writing"
+    set channel [open $temporary w]
+    puts -nonewline $channel [run_text $code $record]
     close $channel
-    set channel [open $runfile r]
-    set body [read $channel]
-    close $channel
-    set channel [open $runfile a]
-    puts $channel "check [checksum $body]"
-    puts $channel "end"
-    close $channel
+    file rename $temporary $runfile
 }
 
 # Fletcher-32 over the bytes of the text
@@ -135,7 +180,7 @@ proc tester::read_run {runfile} {
     if {$expected != -1} {
         error "tester: garbled run file $runfile: [expr {$expected + 1}] search steps missing"
     }
-    if {$stated eq "" || $stated != $code} {
+    if {$stated eq "" || [catch {check_code $stated}] || $stated != $code} {
         error "tester: garbled run file $runfile: code '$stated' does not match the votes, which give $code"
     }
     return $code

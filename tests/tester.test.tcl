@@ -48,6 +48,7 @@ proc model::run {offset {runfile ""}} {
     if {$runfile eq ""} {
         set runfile [file join [temporary] run.txt]
     }
+    file delete $runfile
     return [tester::trim model::device $runfile]
 }
 
@@ -110,24 +111,82 @@ harness::case "wrong vote count fails" {
     harness::rejects "*expected 7 votes*" { tester::search short }
 }
 
+# Trim codes
+harness::case "codes outside 0 to 31 are refused" {
+    foreach code {-1 32 40 x 3.5 ""} {
+        harness::rejects "*outside 0 to 31*" [list tester::check_code $code]
+    }
+    harness::expect {[tester::check_code 0] == 0 && [tester::check_code 31] == 31} "end codes refused"
+}
+
 # Run files
 harness::case "run file round trip" {
     set runfile [file join [temporary] round.txt]
     set code [model::run 7.3 $runfile]
     harness::expect {[tester::read_run $runfile] == $code} "read back differs"
+    harness::expect {![file exists $runfile.partial]} "partial file left behind"
 }
 
 harness::case "missing run file" {
     harness::rejects "*no trim run file*" { tester::read_run [file join [temporary] absent.txt] }
 }
 
-proc garble {name from to} {
-    set runfile [file join [temporary] round.txt]
+harness::case "an existing run file is never written over" {
+    set runfile [file join [temporary] kept.txt]
+    set code [model::run -9.3 $runfile]
+    set channel [open $runfile]
+    set before [read $channel]
+    close $channel
+    set model::offset 17.9
+    harness::rejects "*exists already*" [list tester::trim model::device $runfile]
+    harness::rejects "*exists already*" [list tester::write_run $runfile 3 {}]
+    set channel [open $runfile]
+    set after [read $channel]
+    close $channel
+    harness::expect {$before eq $after} "run file changed"
+    harness::expect {[tester::read_run $runfile] == $code} "code changed"
+}
+
+harness::case "an interrupted search leaves its steps and no run file" {
+    set runfile [file join [temporary] interrupted.txt]
+    file delete $runfile $runfile.partial
+    set ::votes_left 3
+    proc failing {command args} {
+        if {$command eq "votes"} {
+            if {[incr ::votes_left -1] < 0} { error "device lost" }
+            return {1 1 1 1 1 1 1}
+        }
+        return ""
+    }
+    harness::rejects "device lost" [list tester::trim failing $runfile]
+    harness::expect {![file exists $runfile]} "run file written"
+    set channel [open $runfile.partial]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+    harness::expect {[llength $lines] == 5} "partial file has [llength $lines] lines"
+    harness::expect {[lindex $lines 3] eq "step 2 trial 28 votes 1111111 keep 1"} "third step reads '[lindex $lines 3]'"
+    harness::expect {[string match "stopped: device lost" [lindex $lines end]]} "no stop line"
+}
+
+harness::case "a run file with a code outside 0 to 31 is not written" {
+    harness::rejects "*outside 0 to 31*" [list tester::write_run [file join [temporary] wide.txt] 32 {}]
+    harness::expect {![file exists [file join [temporary] wide.txt]]} "file written"
+}
+
+# Garbled run files
+# Each garbled text is signed again, unless the case is the signature
+# itself, so that the check under test is the one that must catch it.
+proc garble {name from to {sign 1}} {
+    set runfile [file join [temporary] source.txt]
     model::run 7.3 $runfile
     set channel [open $runfile]
     set text [read $channel]
     close $channel
     set text [regsub -- $from $text $to]
+    if {$sign} {
+        regsub {check [0-9a-f]{8}\nend\n$} $text {} body
+        set text "${body}check [tester::checksum $body]\nend\n"
+    }
     set garbled [file join [temporary] $name.txt]
     set channel [open $garbled w]
     puts -nonewline $channel $text
@@ -135,18 +194,30 @@ proc garble {name from to} {
     return $garbled
 }
 
-foreach {name from to} {
-    header    {^gyrtrimsar trim run 1}  {gyrtrimsar trim run 2}
-    truncated {end\n$}                  {}
-    code      {code (\d+)}              {code 99}
-    vote      {votes 0}                 {votes 1}
-    keep      {keep 1}                  {keep 0}
-    junk      {\ncode}                  "\nnoise here\ncode"
-    order     {step 4}                  {step 3}
-    empty     {(?s).*}                  {}
+# Offset 7.3 mV with the model's 2.4 mV step: the steps keep 0, 1, 1, 0, 1
+# and the code is 13.
+harness::case "garble source reads as expected" {
+    set runfile [garble plain {^$} {}]
+    harness::expect {[tester::read_run $runfile] == 13} "code is not 13"
+}
+
+foreach {name from to sign message} {
+    header    {^gyrtrimsar trim run 1}        {gyrtrimsar trim run 2}        1 "*first line is not*"
+    truncated {end\n$}                        {}                             0 "*check line*"
+    unsigned  {check [0-9a-f]{8}}             {check 0badc0de}               0 "*check line*"
+    empty     {(?s).*}                        {}                             0 "*check line*"
+    code      {code 13}                       {code 12}                      1 "*code '12' does not match*"
+    range     {code 13}                       {code 45}                      1 "*code '45' does not match*"
+    vote      {votes 0000000 keep 0}          {votes 1111111 keep 0}         1 "*keep disagrees*"
+    keep      {votes 1111111 keep 1}          {votes 1111111 keep 0}         1 "*keep disagrees*"
+    junk      {\ncode}                        "\nnoise here\ncode"           1 "*unreadable line*"
+    order     {step 4 trial 16}               {step 3 trial 16}              1 "*does not follow*"
+    trial     {step 2 trial 12}               {step 2 trial 10}              1 "*does not follow*"
+    missing   {step 0 trial 13[^\n]*\n}       {}                             1 "*steps missing*"
+    late      {(step 0 [^\n]*\n)(code 13\n)}  {\2\1}                         1 "*follows the code*"
 } {
     harness::case "garbled run file: $name" {
-        harness::rejects "*run file*" [list tester::read_run [garble $name $from $to]]
+        harness::rejects $message [list tester::read_run [garble $name $from $to $sign]]
     }
 }
 
@@ -200,7 +271,7 @@ harness::case "code error rejects a garbled code" {
     harness::rejects "*codes against*" { measure::code_error {1 2} {1} }
 }
 harness::case "code from levels, highest bit first" {
-    harness::expect {[measure::code_of {1.2 0 0 0 0 0 0 1.1} 0.6] == 129} "not 129"
+    harness::expect {[measure::code_of {1.2 1.1 0 0 0 0 0 1.0} 0.6] == 193} "not 193"
     harness::rejects "*not a number*" { measure::code_of {1.2 nan?} 0.6 }
 }
 

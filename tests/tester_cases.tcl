@@ -6,12 +6,17 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 source [file join $root tests run_bench.tcl]
 
-# Cases that failed in earlier runs stay in and are listed, not hidden
-set listed {}
+# Cases that failed in earlier runs stay in and are listed, not hidden.
+# A listed miss is pinned to what was seen, so only that same miss is
+# excused; any other failure of the case fails the build.
+set listed [dict create]
 set channel [open [file join $root tests cases known_misses.txt]]
 foreach line [split [read $channel] "\n"] {
-    if {[regexp {^tester_check: (.+?)\s+--} $line -> name]} {
-        lappend listed $name
+    if {[regexp {^tester_check: (.+?)\s+\[(.+?)\]\s+--} $line -> name seen]} {
+        dict set listed $name $seen
+    } elseif {[regexp {^tester_check:} $line]} {
+        puts "tester cases: listed miss without its pinned result: $line"
+        exit 1
     }
 }
 close $channel
@@ -24,13 +29,13 @@ foreach line [run_bench tester_check tt] {
         if {$result eq "ok"} {
             incr passed
             puts "ok   $name: $detail"
-        } elseif {$name in $listed} {
+        } elseif {[dict exists $listed $name] && [string first [dict get $listed $name] $detail] >= 0} {
             incr failed
             puts "MISS $name (listed): $detail"
         } else {
             incr failed
             incr unlisted
-            puts "FAIL $name (not listed in tests/cases/known_misses.txt): $detail"
+            puts "FAIL $name (not listed in tests/cases/known_misses.txt, or not as seen there): $detail"
         }
     }
 }

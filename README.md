@@ -8,9 +8,12 @@ is trimmed once at 27 C and 1.2 V by a 5-bit capacitive array on the
 comparator's integrating nodes, and must then stay within ±3.9 mV (half an
 LSB) from -40 to 125 C and over 1.08 to 1.32 V.
 
-This release is a first cut on schematics. Every analog block is transistors,
-the SAR logic is synthesised onto sg13g2_stdcell and simulated as the kit's
-transistor netlists, and nothing is drawn yet.
+This release draws the comparator with its trim array and TEST short
+(`layout/comparator.tcl`, Magic) and signs it off on its own: DRC, LVS and
+the decision time on its extraction. Every bench of the converter simulates
+that extraction. The other analog blocks are transistor schematics, and the
+SAR logic is synthesised onto sg13g2_stdcell and simulated as the kit's
+transistor netlists.
 
 ## 1. Block diagram
 
@@ -30,7 +33,7 @@ The blocks are listed below, one file each.
 | Sampling switch | `cells/bootstrap_switch.spice` | T-switch, one cap_cmim boost capacitor, middle node to VCM while holding, cascoded gate pull-down |
 | Capacitor DAC half | `cells/cdac.spice` | 64/32/16/8/4/2/1 units of about 30 fF, no termination (typed out by `scripts/gen_cdac.tcl`) |
 | Bottom-plate driver | `cells/dac_driver.spice` | PMOS to VREF, NMOS to VSS, long-channel VCM switch, break-before-make, one size parameter |
-| Comparator | `cells/comparator.spice` | StrongARM with PMOS input pair, SR latch, 5-bit complementary trim arrays, half-step unit, T-arranged TEST short |
+| Comparator | `cells/comparator.spice`, `layout/comparator.tcl` | StrongARM with PMOS input pair, SR latch, 5-bit complementary trim arrays, half-step unit, TEST T-switch; drawn in Magic, 14954 um2 |
 | SAR logic | `rtl/sar_logic.sv` | Thermometer shift register, dir flip-flops, result latches |
 | Top level | `cells/gyrtrimsar.spice` | Wiring of the blocks |
 
@@ -46,83 +49,188 @@ The blocks are listed below, one file each.
 | START | input | Frames run back to back while high |
 | RESET | input | Asynchronous assertion, synchronous release |
 | TRIM[4:0] | input | Static comparator trim code |
-| TEST | input | Shorts the comparator inputs to VCM, holds the bottom plates at VCM and stops sampling |
+| TEST | input | Shorts the comparator inputs together and to VCM, holds the bottom plates at VCM and stops sampling |
 | CODE[7:0] | output | Offset-binary result, 255 at +1 V |
 | DONE | output | High for one clock after each CODE load |
 
-## 3. Trim
+## 3. Getting started
 
-The tester sets TEST, waits one frame for the top plates to settle at VCM,
-and searches TRIM[4:0] from the top bit down. Each step is one test frame,
-whose decisions D7 to D1 are seven votes on the sign of the comparator's
-offset. The code is written to a run file, and a missing or garbled run file
-is rejected. The search is `tester/tester.tcl`.
+Two commands cover normal use. Both need the tools of section 6.
 
-## 4. Results
+| Command | What it does | Cost |
+|---|---|---|
+| `make convert` | Draws the comparator, runs the tester's trim search and converts the eight DC inputs at tt, then prints each code beside its ideal and one verdict line | about 40 minutes of one core |
+| `make test` | Everything that CI runs, ending with `signoff run` on both configurations and the CPU total | about 650 CPU-minutes, reckoned from the runs of section 5, most of it in bench trim |
 
-The table below gives each row of the specification with the run that made
-its figure. Every figure comes from the schematic (no layout is drawn) and
-from the bench named, run at the corners given.
+`make convert` prints its progress once a minute. A run that fails keeps
+the last good one in `build/convert/last` and leaves its own in
+`build/convert/failed`.
 
-| Row | Limit | Figure | Corners | Bench |
-|---|---|---|---|---|
-| offset_after_trim | within ±3.9 mV | -1.98 to +1.88 mV | tt, ss_cold, ff_hot at -40, 27 and 125 C, 10 samples each | trim |
-| offset_after_trim_stretch (stretch) | within ±2.5 mV | -1.98 to +1.88 mV | as above | trim |
-| trim_span | at least 24 mV | 25.10 mV (ss_cold, -40 C) | as above | trim |
-| trim_cover | at least 0 mV | 23.84 mV (ss_cold, -40 C) | as above | trim |
-| decision_time | at most 6 ns | 4.91 ns (ss_cold), 2.27 ns (tt), 1.49 ns (ff_hot) | tt, ss_cold, ff_hot | decision |
-| dc_inputs_tt | at most 1 LSB | 0 LSB | tt | adc |
-| dc_inputs | at most 1 LSB | 0 LSB at each corner | tt, ss_cold, ff_hot | adc |
-| power | at most 150 uW | 64.6 uW | tt | adc |
-| logic_bench | 0 failures | 0 | RTL and gate netlist | logic |
-| reset_test | 0 unknown outputs | 0 | RTL and gate netlist | logic |
-| model_agreement, dnl, inl, sndr_stretch | | not built (no model) | | |
-| slack_slow, slack_fast, route_violations | | not built (no flow) | | |
+## 4. Integration
 
-The figures come from `signoff run` in `make test`, run by `.ci/run` in a
-clean clone on 2026-12-25, every one on the schematic: the trim bench at all
-three corners, three temperatures and ten samples, and the decision and adc
-benches at each corner. Earlier `signoff sim` runs of the same benches gave
-the same figures. The whole-circuit run took 1542 s of CPU at tt, 1610 s at
-ss_cold and 1395 s at ff_hot in that run, and the whole of CI took 62
-minutes on 8 cores.
+### 4.1 Frame timing
 
-The design bench of the sampling switch (`benches/sampling.sp`, run by
-`signoff sim` at each corner) gave the figures below. The stress exceeds the
-1.5 V that the design allows at every corner, and the error after opening at
-ff_hot exceeds the 0.05 LSB allowed for charge injection and kickback. Both
-are open items, although bench adc reads every input exactly at ff_hot.
+A frame is ten clocks of CLK. Clock k of a frame begins at its rising edge
+k. The table below gives the frame as the SAR logic runs it, with START held
+high so that frames follow each other without a gap.
 
-| Figure | tt | ss_cold | ff_hot |
+| Clock | Rising edge | Falling edge |
+|---|---|---|
+| 0 | START is registered, the frame begins and the switches start sampling | |
+| 1 | | |
+| 2 | Sampling ends, the inputs are held | Decision D7 |
+| 3 to 9 | Capacitor 9 - k moves by the previous decision | Decisions D6 to D0 |
+| 10 (clock 0 of the next frame) | CODE is loaded and DONE rises | |
+| 11 (clock 1 of the next frame) | DONE falls | |
+
+The sampling window is therefore the two clocks from rising edge 0 to
+rising edge 2, 40 ns less the switch's own turn-off, about 38 ns. CODE
+changes in the high half of the clock in which DONE rises and then holds
+for the whole frame, so CODE is read at any time while DONE is high or on
+the falling edge of DONE. DONE rises after every frame, whether or not the
+code changed. A frame starts at the first rising edge at which START is
+high; with START low the converter idles after the frame in progress.
+
+### 4.2 Reset
+
+RESET asserts asynchronously and idles the converter: sampling stops, every
+bottom plate is held at VCM, the comparator is held in reset and CODE and
+DONE are cleared. RESET is released synchronously, so it must fall away from
+a rising edge of CLK, from logic clocked by CLK. The first rising edge after
+the release ends the reset, and the next rising edge with START high begins
+the first frame, so the first DONE comes 11 to 12 clocks after RESET falls.
+The code of the first frame after power-up should be discarded, because
+the comparator's latch starts from an unknown state.
+
+### 4.3 Trim pins
+
+TRIM[4:0] and TEST are static. They may change only while RESET is high,
+or during clock 0 of a frame (the clock in which DONE is high), which leaves
+two clocks before the first decision of that frame. A code written at any
+other time corrupts the frame in progress.
+
+### 4.4 Production trim sequence
+
+The trim is made once, at 27 C with AVDD and DVDD at 1.2 V, VREF and VCM
+applied and CLK running at 50 MHz. The tester follows the sequence below
+pin by pin. `tester/tester.tcl` is the same search in Tcl.
+
+1. Hold RESET high, set TRIM[4:0] to 00000 and TEST high, then release
+   RESET and set START high.
+2. Wait for one DONE pulse. That frame lets the top plates settle at VCM
+   through the TEST short; its code is discarded.
+3. For each bit from TRIM[4] down to TRIM[0], while DONE is high: set that
+   bit to 1, keeping the bits already decided. At the next DONE, read
+   CODE[7:1], the seven decisions D7 to D1 of that test frame. Keep the bit
+   at 1 when four or more of the seven are 1, else clear it.
+4. Write the final TRIM code to the device's trim storage and to the run
+   file, set TEST low while DONE is high, and discard the next frame.
+
+The tester refuses a code outside 0 to 31, writes its run file only once
+the search has finished (each step goes to a partial file while it runs)
+and never writes over an existing run file.
+
+### 4.5 Inputs and references
+
+The input was characterised through 1 kohm (rsource) on each of VINP and
+VINN, and VREF and VCM through 20 ohm (rref). Each input must settle to
+0.1 LSB into 3.84 pF plus the top-plate parasitic within the 38 ns window,
+so a source of more than about 1 kohm needs a buffer. VREF and VCM are
+loaded by the bottom plates switching at each rising edge of clocks 3 to 9
+and must settle within 7.5 ns through their own impedance; they need
+on-chip decoupling near the macro.
+
+## 5. Results
+
+The table below gives each row of the specification with its figure and
+the runs that made it. Rows of the comparator come from its extraction; the
+whole-circuit rows simulate the extracted comparator with every other block
+from its schematic. The figures come from `signoff sim` runs of one bench at
+one corner while the release was built (a nominal sample unless samples are
+named), and from `signoff run signoff/comparator.toml` for the decision
+time. The CI run of `make test` judges every row at every corner, sample and
+temperature that it names, and its table is in
+`build/signoff/gyrtrimsar/spec/table.md`.
+
+| Row | Limit | Figure | Runs |
 |---|---|---|---|
-| Settling error at the end of the window, differential | 0.039 LSB | 0.127 LSB | 0.026 LSB |
-| Largest on-resistance, 0 to 1 V | 102 ohm | 143 ohm | 98 ohm |
-| Hold leakage over 150 ns, inputs 1 and 254 | below 0.001 LSB | below 0.001 LSB | 0.042 LSB |
-| Error 5 ns after the switch opens, with charge injection | 0.17 LSB | 0.015 LSB | 0.95 LSB |
-| Largest voltage across a device terminal pair | 1.56 V | 1.53 V | 1.60 V |
+| offset_after_trim | within ±3.9 mV | -3.27 to +1.32 mV | trim: tt at 27 and 125 C, ff_hot at 125 C (ten samples each, six of them finished), ss_cold at -40 C and ff_hot at 125 C (two samples) |
+| offset_after_trim_stretch (stretch) | within ±2.5 mV | -3.27 mV at ff_hot, 125 C, sample 1 | as above |
+| trim_span | at least 24 mV | 15.05 mV at ss_cold, -40 C; 24.27 mV at tt, 27 C; 32.06 mV at ff_hot, 125 C | as above; not met, listed |
+| trim_cover | at least 0 mV | 11.43 mV at ss_cold, -40 C | as above |
+| decision_time | at most 6 ns | 5.63 ns (ss_cold), 2.43 ns (tt), 1.58 ns (ff_hot) | decision, comparator configuration |
+| dc_inputs_tt | at most 1 LSB | 1 LSB (inputs 1 and 254 read 0 and 255) | adc at tt |
+| dc_inputs | at most 1 LSB | 1 LSB at tt and ss_cold | adc at tt and ss_cold |
+| power | at most 150 uW | 74.5 uW | adc at tt |
+| logic_bench | 0 failures | 0 | logic (RTL and gate netlist) |
+| reset_test | 0 unknown outputs | 0 | logic (RTL and gate netlist) |
+| model_agreement, dnl, inl, sndr_stretch | | not built (no model) | |
+| slack_slow, slack_fast, route_violations | | not built (no flow) | |
+
+The comparator configuration (`signoff/comparator.toml`) gave SIGNOFF PASS
+while it was built: DRC zero, LVS match, the decision time met at every
+corner on the extraction, and the planted layout fault caught by LVS. The
+drawn comparator is 14954 um2. The rule script measured an N+ area at most
+3.46 um from a substrate tie (LU.b allows 20 um) and no wide-metal spacing
+under its rule.
+
+The design benches of the blocks gave the figures below, from `signoff sim`
+at each corner on the schematics of the switch, array and drivers, with the
+comparator on the plates. Charge injection and settling at ss_cold miss their
+budgets and are listed.
+
+| Figure | Budget | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Sampling settling, full-scale step, differential | 0.1 LSB | 0.053 LSB | 0.167 LSB | 0.032 LSB |
+| Charge injection, differential | 0.05 LSB | 0.190 LSB | 0.096 LSB | 0.305 LSB |
+| Kickback of the first decision | | 0.034 LSB | 0.024 LSB | 0.002 LSB |
+| Largest on-resistance, 0 to 1 V | 200 ohm | 137 ohm | 191 ohm | 133 ohm |
+| Largest voltage across a device terminal pair | 1.5 V | 1.30 V | 1.18 V | 1.47 V |
+| Hold leakage over 150 ns | 0.1 LSB | 0.0001 LSB | below 0.0001 LSB | 0.030 LSB |
+| Whole top plate, extracted comparator | 30 ± 9 fF | 43.0 to 46.6 fF over the corners | | |
+| MSB bottom-plate time constant | 1.1 ns | 0.32 ns | 0.45 ns | 0.25 ns |
+| MSB bottom-plate error at 7.5 ns | 0.07 LSB | 0.0001 LSB | 0.0001 LSB | 0.007 LSB |
+
+The CPU time of each bench run, from the `cpu_s` figure that each prints, is
+given below. These are the only CPU figures of this release.
+
+| Bench | CPU a run | Runs in make test |
+|---|---|---|
+| trim (extracted comparator) | 230 to 310 s | 90 |
+| adc | 2283 s at tt, 2358 s at ss_cold | 3 |
+| tester_check (make test-tester) | 837 s | 1 |
 
 Rows and parts that are not met or not built yet are listed in
 `signoff/pending`, which `make test` prints in full.
 
-## 5. Building and testing
+## 6. Building and testing
 
 The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice, Yosys with
-read_slang, Icarus Verilog, tclsh with tcllib, and `signoff`, the sign-off
-command that judges every row. Only a run whose last line is SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that everything that failed is on the pending
-list, which is the state of this release.
+read_slang, Icarus Verilog, Magic, KLayout's Python module (`$PYTHON_EXE`),
+tclsh with tcllib, and `signoff`, the sign-off command that judges every row.
+Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that everything that failed is on the pending list, which is the state of
+this release for `signoff/gyrtrimsar.toml`.
+
+The make targets are listed below.
 
 | Command | Action |
 |---|---|
-| `make test` | Builds the logic netlist and the generated array, runs the project's own tests and `signoff run` on each configuration in `signoff/` |
-| `make convert` | Runs the tester and converts the eight DC inputs at tt, printing each code beside its ideal |
+| `make test` | Builds the logic netlist, the generated array and the comparator's layout, runs the project's own tests and the rule script, then `signoff run` on each configuration in `signoff/`, and prints the CPU total |
+| `make convert` | Trim search and the eight DC inputs at tt, with progress and a verdict |
 | `make logic` | Synthesises `rtl/sar_logic.sv` and writes its transistor-level netlist to `build/logic` |
+| `make layout` | Draws the comparator into `build/layout` |
+| `make rules` | Measures LU.b and the wide-metal spacing of the drawn comparator, and runs the script's own tests |
 | `make test-tester` | Tester cases on the comparator alone at tt |
+| `make adc-sweep` | Bench adc over twelve other inputs and five mismatch samples, outside CI, into `doc/adc_sweep.rst` |
+| `make crossings` | The shortest analog benches at the corner crossings, outside CI (`doc/crossings.rst`) |
 
 `.ci/run` installs what the build uses and calls `make test`.
 
-## 6. Documents
+## 7. Documents
 
-`doc/design_review.rst` holds the design review table and
-`doc/design_notes.rst` the failures met while building, with their causes
-and fixes.
+`doc/design_review.rst` holds the design review tables,
+`doc/design_notes.rst` the failures met while building with their causes and
+fixes, `doc/crossings.rst` the runs at the corner crossings,
+`doc/adc_sweep.rst` the recorded sweep of bench adc, and
+`doc/comparator_layout.png` the drawn comparator.
