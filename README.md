@@ -154,13 +154,13 @@ temperature that it names, and its table is in
 
 | Row | Limit | Figure | Runs |
 |---|---|---|---|
-| offset_after_trim | within ±3.9 mV | -3.27 to +1.32 mV | trim: tt at 27 and 125 C, ff_hot at 125 C (ten samples each, six of them finished), ss_cold at -40 C and ff_hot at 125 C (two samples) |
+| offset_after_trim | within ±3.9 mV | -3.27 to +1.32 mV | trim: tt and ff_hot at 125 C (ten samples each), tt at 27 C and ss_cold at -40 C (two samples each) |
 | offset_after_trim_stretch (stretch) | within ±2.5 mV | -3.27 mV at ff_hot, 125 C, sample 1 | as above |
 | trim_span | at least 24 mV | 15.05 mV at ss_cold, -40 C; 24.27 mV at tt, 27 C; 32.06 mV at ff_hot, 125 C | as above; not met, listed |
 | trim_cover | at least 0 mV | 11.43 mV at ss_cold, -40 C | as above |
 | decision_time | at most 6 ns | 5.63 ns (ss_cold), 2.43 ns (tt), 1.58 ns (ff_hot) | decision, comparator configuration |
 | dc_inputs_tt | at most 1 LSB | 1 LSB (inputs 1 and 254 read 0 and 255) | adc at tt |
-| dc_inputs | at most 1 LSB | 1 LSB at tt and ss_cold | adc at tt and ss_cold |
+| dc_inputs | at most 1 LSB | 1 LSB at tt, ss_cold and ff_hot | adc at each corner |
 | power | at most 150 uW | 74.5 uW | adc at tt |
 | logic_bench | 0 failures | 0 | logic (RTL and gate netlist) |
 | reset_test | 0 unknown outputs | 0 | logic (RTL and gate netlist) |
@@ -197,7 +197,7 @@ given below. These are the only CPU figures of this release.
 | Bench | CPU a run | Runs in make test |
 |---|---|---|
 | trim (extracted comparator) | 230 to 310 s | 90 |
-| adc | 2283 s at tt, 2358 s at ss_cold | 3 |
+| adc | 2283 s at tt, 2358 s at ss_cold, 2097 s at ff_hot | 3 |
 | tester_check (make test-tester) | 837 s | 1 |
 
 Rows and parts that are not met or not built yet are listed in
