@@ -334,8 +334,9 @@ schematic unless the extraction is named.
      - Units joined at their top plates, a far-plate switch for each unit,
        fixed load removed, reference doubled and tail 24x. The span on the
        extraction is still short at ss_cold and -40 C.
-     - Row trim_span on the extraction: 24.39 mV at tt, 15.07 mV at
-       ss_cold and -40 C. Listed with its attempts.
+     - Row trim_span on the extraction, CI run: 15.03 mV at ss_cold and
+       -40 C, 18.64 mV at ss_cold and 27 C, 21.27 mV at tt and -40 C, and
+       at least 24.20 mV elsewhere. Listed with its attempts.
    * - F10
      - make test took 193 CPU-minutes and does not fit a two-core CI.
      - Serious

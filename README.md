@@ -147,17 +147,17 @@ the runs that made it. Rows of the comparator come from its extraction; the
 whole-circuit rows simulate the extracted comparator with every other block
 from its schematic. The figures come from `signoff sim` runs of one bench at
 one corner while the release was built (a nominal sample unless samples are
-named), and from `signoff run signoff/comparator.toml` for the decision
-time. The CI run of `make test` judges every row at every corner, sample and
-temperature that it names, and its table is in
+named), from `signoff run signoff/comparator.toml` for the decision time,
+and, for the trim rows, from the 90 trim runs of the clean-clone CI run of
+`make test` on 2026-12-25. Each CI run writes its whole table to
 `build/signoff/gyrtrimsar/spec/table.md`.
 
 | Row | Limit | Figure | Runs |
 |---|---|---|---|
-| offset_after_trim | within ±3.9 mV | -3.27 to +1.32 mV | trim: tt and ff_hot at 125 C (ten samples each), tt at 27 C and ss_cold at -40 C (two samples each) |
-| offset_after_trim_stretch (stretch) | within ±2.5 mV | -3.27 mV at ff_hot, 125 C, sample 1 | as above |
-| trim_span | at least 24 mV | 15.05 mV at ss_cold, -40 C; 24.27 mV at tt, 27 C; 32.06 mV at ff_hot, 125 C | as above; not met, listed |
-| trim_cover | at least 0 mV | 11.43 mV at ss_cold, -40 C | as above |
+| offset_after_trim | within ±3.9 mV | -3.27 to +1.32 mV over 90 runs (worst ff_hot, 125 C, sample 1) | trim: tt, ss_cold, ff_hot at -40, 27 and 125 C, ten samples each (CI run) |
+| offset_after_trim_stretch (stretch) | within ±2.5 mV | -3.27 mV, missed in one run | as above |
+| trim_span | at least 24 mV | 15.03 mV at ss_cold, -40 C; 18.64 mV at ss_cold, 27 C; 21.27 mV at tt, -40 C; 24.20 mV or more elsewhere | as above; not met, listed |
+| trim_cover | at least 0 mV | 11.43 mV at worst (ss_cold, -40 C) | as above |
 | decision_time | at most 6 ns | 5.63 ns (ss_cold), 2.43 ns (tt), 1.58 ns (ff_hot) | decision, comparator configuration |
 | dc_inputs_tt | at most 1 LSB | 1 LSB (inputs 1 and 254 read 0 and 255) | adc at tt |
 | dc_inputs | at most 1 LSB | 1 LSB at tt, ss_cold and ff_hot | adc at each corner |
@@ -196,7 +196,7 @@ given below. These are the only CPU figures of this release.
 
 | Bench | CPU a run | Runs in make test |
 |---|---|---|
-| trim (extracted comparator) | 230 to 310 s | 90 |
+| trim (extracted comparator) | 245 to 328 s, the mean of each corner and temperature in the CI run | 90 |
 | adc | 2283 s at tt, 2358 s at ss_cold, 2097 s at ff_hot | 3 |
 | tester_check (make test-tester) | 837 s | 1 |
 
