@@ -60,7 +60,7 @@ Two commands cover normal use. Both need the tools of section 6.
 | Command | What it does | Cost |
 |---|---|---|
 | `make convert` | Draws the comparator, runs the tester's trim search and converts the eight DC inputs at tt, then prints each code beside its ideal and one verdict line | about 40 minutes of one core |
-| `make test` | Everything that CI runs, ending with `signoff run` on both configurations and the CPU total | about 650 CPU-minutes, reckoned from the runs of section 5, most of it in bench trim |
+| `make test` | Everything that CI runs, ending with `signoff run` on both configurations and the CPU total | 621.8 CPU-minutes and 108.7 minutes on 8 cores in the CI run of 2026-12-25, most of it in bench trim |
 
 `make convert` prints its progress once a minute. A run that fails keeps
 the last good one in `build/convert/last` and leaves its own in
@@ -197,7 +197,7 @@ given below. These are the only CPU figures of this release.
 | Bench | CPU a run | Runs in make test |
 |---|---|---|
 | trim (extracted comparator) | 245 to 328 s, the mean of each corner and temperature in the CI run | 90 |
-| adc | 2283 s at tt, 2358 s at ss_cold, 2097 s at ff_hot | 3 |
+| adc | 2065 s at tt, 2126 s at ss_cold, 1844 s at ff_hot (CI run) | 3 |
 | tester_check (make test-tester) | 837 s | 1 |
 
 Rows and parts that are not met or not built yet are listed in
