@@ -81,8 +81,8 @@ xmsw    com   clkd  tail  avdd sg13_lv_pmos w=8u   l=0.13u ng=2 as=2.72p ad=1.52
 
 * input pair, n-well on com
 * Magic's extraction carries no well capacitance, so the com well's junction
-* to the substrate is in no simulation. With a 20 fF estimate on com the
-* decision at ss_cold took 5.14 ns on the schematic.
+* to the substrate is in no simulation. A 20 fF estimate on com moved the
+* decision at ss_cold from 2.76 to 2.85 ns on this schematic.
 * WL = 5.2 um2 gives 1.4 mV of pair sigma at 2.2 mV um a device, leaving room
 * for the latch within the 1.6 mV target. The length doubles the minimum to
 * cut the short-channel spread.
