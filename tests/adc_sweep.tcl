@@ -28,9 +28,9 @@ foreach argument $argv {
     switch -glob -- $argument {
         --schematic { lappend options --schematic }
         --report    { set summarise_only 1 }
-        -j[12]      { set cores [string range $argument 2 end] }
+        -j[1-6]     { set cores [string range $argument 2 end] }
         --out=*     { set out [file normalize [string range $argument 6 end]] }
-        default     { puts stderr "usage: tclsh tests/adc_sweep.tcl ?--schematic? ?-j1|-j2? ?--out=FOLDER? ?--report?"; exit 2 }
+        default     { puts stderr "usage: tclsh tests/adc_sweep.tcl ?--schematic? ?-jN (N 1 to 6)? ?--out=FOLDER? ?--report?"; exit 2 }
     }
 }
 
@@ -150,6 +150,9 @@ puts $channel "seed $seed. The inputs lie at the positions below, in LSB above -
 puts $channel "that k.5 is the centre of code k and k.1 and k.9 lie 0.1 LSB from an edge."
 if {"--schematic" in $options} {
     puts $channel "The runs simulate every block from its schematic."
+} else {
+    puts $channel "The runs simulate the comparator from the extraction of its layout"
+    puts $channel "(layout/comparator.tcl) and every other block from its schematic."
 }
 puts $channel ""
 puts $channel "   [join $positions {, }]"
