@@ -9,7 +9,7 @@ YOSYS   ?= yosys
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 
-.PHONY: all logic layout rules generated test test-steps test-tcl test-logic test-tester convert signoff pending adc-sweep crossings clean
+.PHONY: all logic layout rules generated test test-steps test-tcl test-logic test-tester convert signoff pending adc-sweep crossings offset-sigma clean
 
 all: logic
 
@@ -104,6 +104,11 @@ test-steps: generated test-tcl test-logic rules
 # samples, outside CI; results in doc/adc_sweep.rst
 adc-sweep: logic layout
 	$(TCLSH) tests/adc_sweep.tcl
+
+# Untrimmed offset sigma of the extracted comparator over twenty samples,
+# outside CI; results in doc/offset_sigma.rst
+offset-sigma: layout
+	$(TCLSH) scripts/offset_sigma.tcl
 
 # Shortest analog benches at the crossings that the corners leave out, outside
 # sign-off; results in doc/crossings.rst

@@ -54,11 +54,22 @@ proc rig::open {} {
     puts $channel ".include [need SIGNOFF_HEADER]"
     puts $channel ".include [need SIGNOFF_NETLIST]"
     puts $channel ".include [file join $::root benches comparator_fixture.sp]"
-    # A 100 ps step limit against 50 ps moved trip points by at most 0.03 mV
-    # (bench trim, tt, 27 C, sample 1) for 63 s of CPU in place of 75 s. A
-    # 200 ps limit stopped with 'timestep too small' at vcm. reltol 1e-3
-    # halved the CPU again and moved trip points by up to 0.07 mV, but runs
-    # at ff_hot stopped with 'timestep too small' at vcm, so it was not kept.
+    # Step limit and solver, bench trim (trip points in mV, CPU of one run
+    # alone on this machine):
+    #   tt 27 C sample 1: 100 ps gave offset -0.098, span 24.272, half step
+    #   -0.844 in 210 s; 25 ps -0.056, 24.258, -0.850 in 410 s; 1 ns
+    #   -0.145, 24.275, -0.855 in 162 s.
+    #   ff_hot -40 C sample 3: 1 ns stalled in the half-step search at code
+    #   15 for over 15 minutes of CPU, its time steps collapsed and ngspice
+    #   grew to 1.4 GB, where 100 ps took 253 s in CI; 300 ps passed it in
+    #   149 s but was not tried wider.
+    #   KLU gave the trip points of the default solver to 0.1 uV for 7 %
+    #   less CPU, but its operating point failed in bench adc, so it is not
+    #   used.
+    # 100 ps reads trip points within 0.04 mV of 25 ps and has run every
+    # corner, temperature and sample of bench trim. reltol 1e-3 was tried
+    # before and stopped with 'timestep too small' at ff_hot (floating far
+    # plates of the off trim units), so the tolerance stays at 1e-4.
     puts $channel ".options method=gear reltol=1e-4 rshunt=1e12"
     puts $channel ".end"
     ::close $channel
@@ -267,7 +278,10 @@ proc rig::cycle {vid_mv} {
 }
 
 # Trip point in mV of source differential at a code, TEST as given, searched
-# in the running transient to 0.02 mV and confirmed 1 mV either side.
+# in the running transient to 0.05 mV and confirmed 1 mV either side.
+# 0.05 mV is 1.3 % of the 3.9 mV limit and near the 0.04 mV by which the
+# 100 ps step limit moves a trip point (see rig::open); 0.02 mV cost two
+# decisions more a trip point.
 # A decision near the trip point follows the decisions before it, by a few
 # tens of uV at tt and by up to 0.6 mV at ff_hot and 125 C, where a run of
 # equal decisions pulls the next one the other way. A fresh operating point
@@ -288,7 +302,7 @@ proc rig::trip {at_code at_test low high} {
         set left [expr {$left * 0.07}]
         cycle $middle
     }
-    return [measure::trip_search rig::cycle $low $high 0.02 1.0]
+    return [measure::trip_search rig::cycle $low $high 0.05 1.0]
 }
 
 # ==============================================================================

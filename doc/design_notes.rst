@@ -146,6 +146,22 @@ over the device rows, with the clock buffers and SR latch beside the latch
 24x tail, which gives 5.63 ns at ss_cold, 2.43 ns at tt and 1.58 ns at
 ff_hot (``signoff run`` of the comparator configuration).
 
+1.11 Untrimmed offset on the extraction
+---------------------------------------
+
+``make offset-sigma`` ran deck comparator_offset on twenty mismatch samples
+at tt, 27 C and 1.2 V with the extracted comparator. The sigma at code 16 is
+4.220 mV against the 1.6 mV target, and the mean is -2.72 mV. One sample
+(16) reads -19.04 mV at every code, with the normal step of 1.654 mV; the
+other nineteen give 1.793 mV about a mean of -1.86 mV. The deck bisects
+over single decisions, each from its own operating point, and such a first
+decision is known to trip off (section 1.3). A trial outside the project
+that ran a decision of the other sign first left the input unsettled
+(1 kohm into the array, 1.9 ns) and was not conclusive. The mean of about
+-1.9 mV is larger than bench trim's offsets at tt (sample 1: -0.10 mV from
+the continuous rig, -0.61 mV from this deck), so part of it is the deck's
+method. Not fixed; listed as offset_sigma_run in ``signoff/pending``.
+
 2. Logic
 ========
 
@@ -261,11 +277,13 @@ comparator's schematic) below the midpoint of codes 18 and 19, and the case
 passes. The old miss came from the first rig, which started every vote
 frame from an operating point of its own (section 1.3). On the extracted
 comparator the same case misses again for a measured reason: with TEST high
-code 19 trips 0.117 mV below the midpoint of codes 18 and 19, so the half-step
+code 19 trips 0.129 mV below the midpoint of codes 18 and 19, so the half-step
 unit moves the trip point by less than half of the local step there. A second
-case, offset 19.1 mV, leaves 1.025 mV at code 29 against half the mean step
+case, offset 19.1 mV, leaves 1.033 mV at code 29 against half the mean step
 (0.802 mV), because the steps near the end of the range are larger than the
-mean. Both stay in as listed misses, pinned to their results.
+mean. Both stay in as listed misses, pinned to their results (``signoff sim``
+of bench tester_check at tt with trip points resolved to 0.05 mV; at 0.02 mV
+they were 0.117 mV and 1.025 mV).
 
 3.10 Tester cases and the run file
 ----------------------------------
@@ -273,6 +291,30 @@ mean. Both stay in as listed misses, pinned to their results.
 Once the tester refused to write over an existing run file, bench
 tester_check stopped at its second case, because every case wrote the same
 file. The bench now removes the run file before each search.
+
+3.11 Trim rig stalled at a 1 ns step limit
+------------------------------------------
+
+To cut the CPU of bench trim, the rig's step limit was raised from 100 ps
+to 1 ns and the sparse solver changed to KLU (runs outside signoff on the
+CI run's netlists, one run alone on this machine). At tt and 27 C, sample
+1, the run took 162 s in place of 210 s and read trip points within 0.09 mV
+of a 25 ps reference (100 ps: 0.04 mV); ten runs at ff_hot and -40 C took
+116 to 153 s. Sample 3 at ff_hot and -40 C then stalled in the half-step
+search at code 15: one cycle ran for over 15 minutes of CPU while ngspice
+grew to 1.4 GB, so its time steps had collapsed without reaching
+'timestep too small'. The same sample took 253 s at 100 ps in CI, and 149 s
+at 300 ps. KLU gave the default solver's trip points to 0.1 uV for 7 % less
+CPU, but in bench adc its operating point of the conversions failed
+('Transient op failed, timestep too small' after gmin and source stepping),
+as it had once before. Both were dropped: the rig keeps the 100 ps limit
+and the default solver, which have run every corner, temperature and sample.
+What was kept is cheaper searching: trip points resolved to 0.05 mV in place
+of 0.02 mV (1.3 % of the 3.9 mV limit, near the 0.04 mV that the step limit
+itself moves them), and the code-0 bracket drawn from the extraction's step
+of 1.6 mV at 27 C in place of the schematic's 2.5 mV. The cause of the
+stall is not known; it is recorded in ``signoff/pending`` under
+trim_run_time.
 
 4. Layout
 =========

@@ -169,8 +169,9 @@ the specification and the changed plan, with the findings in section 3.
      - Budget at the largest step: untrimmed sigma target lowered to
        1.6 mV, which allows 4.97 mV (3.1 sigma) at 125 C.
      - Row offset_after_trim at 125 C, ten samples at each corner (bench
-       trim). The twenty-sample sigma run of deck comparator_offset has not
-       been made and is listed in ``signoff/pending``.
+       trim). The twenty-sample sigma run of deck comparator_offset on the
+       extraction (make offset-sigma) gives 4.220 mV with one sample at
+       -19.04 mV, and is listed in ``signoff/pending``.
 
 3. Review of the changed plan
 =============================
@@ -306,7 +307,7 @@ schematic unless the extraction is named.
      - Serious
      - Bench trim prints half_step_mv and half_step_error_mv. With trip
        points and the search in one transient, the TEST-high boundary lies
-       0.03 to 0.08 mV below the midpoint on the schematic, and 0.117 mV
+       0.03 to 0.08 mV below the midpoint on the schematic, and 0.129 mV
        below it on the extraction, where the case misses for that reason.
      - half_step_mv of bench trim; bench tester_check at tt (6 passed on
        the schematic, 4 passed and 2 listed misses on the extraction, each
@@ -341,8 +342,11 @@ schematic unless the extraction is named.
      - make test took 193 CPU-minutes and does not fit a two-core CI.
      - Serious
      - One continuous transient in the trim rig, narrow brackets, a 100 ps
-       step compared with 50 ps, and the two configurations run at once.
-       The extraction made each run slower, and the budget is not met.
+       step compared with 50 ps and 25 ps, trip points resolved to 0.05 mV,
+       and the two configurations run at once. A 1 ns step limit stalled
+       one run and KLU failed bench adc's operating point (design notes,
+       section 3.11). The extraction made each run slower, and the budget
+       is not met.
      - The CPU total printed at the end of make test. Listed as
        trim_run_time, adc_run_time and cpu_budget.
    * - F11
@@ -367,8 +371,10 @@ schematic unless the extraction is named.
      - Minor
      - The twenty-sample run was made. The bias was doubled for speed on
        the extraction, not made less tied to the supply.
-     - Deck comparator_offset, twenty samples at tt: sigma 1.878 mV,
-       above the 1.8 mV of the plan. Listed as offset_sigma_run.
+     - Deck comparator_offset, twenty samples at tt: sigma 1.878 mV on
+       the drawn cell's schematic, above the 1.8 mV of the plan; 4.220 mV
+       on the extraction (make offset-sigma, doc/offset_sigma.rst), 1.793 mV
+       without sample 16 at -19.04 mV. Listed as offset_sigma_run.
    * - F14
      - An off unit leaves its switch's junction in series, so the centre
        step is 1.4 times the mean.
@@ -401,5 +407,9 @@ schematic unless the extraction is named.
      - The search ran at reltol 1e-3. The whole session now runs at 1e-4,
        with pin capacitances on the references and inputs and ramped
        trim and test edges.
-     - The failed sample converted within 1 LSB when run again at 1e-4
-       (``doc/adc_sweep.rst``, 3 of 6 runs). Listed as adc_sweep.
+     - make adc-sweep on the extracted comparator (``doc/adc_sweep.rst``):
+       all six runs, nominal and five samples at tt, converged and read
+       the twelve inputs within 1 LSB; the inputs 0.1 LSB from an edge at
+       3.1, 64.1, 191.9 and 250.9 LSB read the neighbouring code in every
+       run (top-plate gain error, listed as
+       comparator_input_capacitance).

@@ -8,6 +8,8 @@ cd $root
 # Inputs in LSB above -1 V: both ends, and inputs 0.1 and 0.9 LSB above a
 # code edge across the range
 set positions {0.5 255.5 3.1 250.9 17.9 64.1 100.9 127.1 128.9 150.1 191.9 238.1}
+# Runs: the nominal one and five mismatch samples. A row of bench adc is
+# nominal, so signoff sim runs it beside the samples that it is asked for.
 set samples   6
 set seed      2027
 set corner    tt
@@ -46,7 +48,7 @@ if {!$summarise_only} {
     puts $channel $options
     close $channel
     set ::env(ADC_INPUTS) $positions
-    set command [list signoff sim signoff/gyrtrimsar.toml adc --corner $corner --samples $samples \
+    set command [list signoff sim signoff/gyrtrimsar.toml adc --corner $corner --samples [expr {$samples - 1}] \
         --seed $seed -j $cores --out $out {*}$options]
     puts "adc_sweep: [join $command]"
     catch {exec {*}$command >@stdout 2>@1}

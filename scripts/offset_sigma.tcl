@@ -1,0 +1,137 @@
+#!/usr/bin/env tclsh
+# ------------------------------------------------------------------------------
+# offset_sigma.tcl   Untrimmed offset sigma of the comparator, twenty samples
+# ------------------------------------------------------------------------------
+#
+# Usage: tclsh scripts/offset_sigma.tcl ?-jN? ?--report?
+# Runs design bench offset (deck comparator_offset) at tt, 27 C and 1.2 V on
+# twenty mismatch samples, with the comparator simulated from its layout's
+# extraction, and writes doc/offset_sigma.rst. --report only reads the logs
+# that a run has left. A sample without both figures is a failed sample and
+# makes the script exit 1; no sample is left out of the sigma.
+
+set root    [file dirname [file dirname [file normalize [info script]]]]
+set out     [file join $root build offset_sigma]
+set report  [file join $root doc offset_sigma.rst]
+set samples 20
+set corner  tt
+set target  1.6
+set cores   2
+set run     1
+foreach argument $argv {
+    switch -glob -- $argument {
+        -j[1-8]  { set cores [string range $argument 2 end] }
+        --report { set run 0 }
+        default  { puts stderr "usage: tclsh scripts/offset_sigma.tcl ?-jN? ?--report?"; exit 2 }
+    }
+}
+cd $root
+
+if {$run} {
+    set command [list signoff sim signoff/gyrtrimsar.toml offset --corner $corner \
+        --samples $samples -j $cores --out $out]
+    puts "offset_sigma: [join $command]"
+    catch {exec {*}$command >@stdout 2>@1}
+}
+
+proc read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# ==============================================================================
+# Figures
+# ==============================================================================
+
+set rows {}
+set trips {}
+set failed 0
+for {set sample 1} {$sample <= $samples} {incr sample} {
+    set log [file join $out spec offset ${corner}_sample_$sample run.log]
+    set trip ""
+    set step ""
+    if {[file exists $log]} {
+        set text [read_text $log]
+        regexp -line {^trip_mv = (\S+)\s*$} $text -> trip
+        regexp -line {^step_mv = (\S+)\s*$} $text -> step
+    }
+    if {![string is double -strict $trip] || ![string is double -strict $step]} {
+        lappend rows [list $sample "failed: no trip_mv and step_mv in [file tail $log]" "" ""]
+        incr failed
+        continue
+    }
+    lappend trips $trip
+    lappend rows [list $sample "" [format %.3f $trip] [format %.3f $step]]
+}
+
+set count [llength $trips]
+if {$count >= 2} {
+    set mean [expr {[tcl::mathop::+ {*}$trips] / double($count)}]
+    set sum 0.0
+    foreach trip $trips {
+        set sum [expr {$sum + ($trip - $mean) ** 2}]
+    }
+    set sigma [expr {sqrt($sum / ($count - 1))}]
+}
+
+# ==============================================================================
+# Report
+# ==============================================================================
+
+set channel [open $report w]
+puts $channel "========================================="
+puts $channel "gyrtrimsar Comparator Offset, Untrimmed"
+puts $channel "========================================="
+puts $channel ""
+puts $channel ".. Written by scripts/offset_sigma.tcl (make offset-sigma) from the logs in"
+puts $channel "   [string map [list "$root/" ""] $out]."
+puts $channel ""
+puts $channel "1. Run"
+puts $channel "======"
+puts $channel ""
+puts $channel "Design bench offset (deck benches/comparator_offset.sp) at $corner, 27 C"
+puts $channel "and 1.2 V, $samples mismatch samples of signoff's default seed, with the"
+puts $channel "comparator simulated from the extraction of its layout"
+puts $channel "(layout/comparator.tcl). Each trip point is a bisection over single"
+puts $channel "decisions from reset at trim code 16, in mV at the comparator's inputs"
+puts $channel "(no TEST short, no vote noise). The step is the span from code 0 to"
+puts $channel "code 31 over 31."
+puts $channel ""
+puts $channel "2. Results"
+puts $channel "=========="
+puts $channel ""
+if {$count >= 2} {
+    puts $channel [format "Mean trip point %.3f mV, sigma %.3f mV over %d samples (n-1 in" $mean $sigma $count]
+    puts $channel [format "the sigma), against the %.1f mV target of the offset budget." $target]
+} else {
+    puts $channel "Fewer than two samples gave figures, so no sigma is given."
+}
+if {$failed} {
+    puts $channel "$failed samples failed and are listed below; they are in no figure."
+}
+puts $channel ""
+puts $channel ".. list-table::"
+puts $channel "   :header-rows: 1"
+puts $channel ""
+puts $channel "   * - Sample"
+puts $channel "     - Trip at code 16 (mV)"
+puts $channel "     - Step (mV)"
+puts $channel "     - Note"
+foreach row $rows {
+    lassign $row sample note trip step
+    puts $channel "   * - $sample"
+    puts $channel "     - $trip"
+    puts $channel "     - $step"
+    puts $channel "     - $note"
+}
+close $channel
+
+if {$count >= 2} {
+    puts [format "offset_sigma: %d samples, sigma %.3f mV (target %.1f mV), %d failed; see %s" \
+        $count $sigma $target $failed $report]
+} else {
+    puts "offset_sigma: no sigma, $failed samples failed; see $report"
+}
+exit [expr {$failed > 0}]

@@ -224,6 +224,7 @@ The make targets are listed below.
 | `make test-tester` | Tester cases on the comparator alone at tt |
 | `make adc-sweep` | Bench adc over twelve other inputs and five mismatch samples, outside CI, into `doc/adc_sweep.rst` |
 | `make crossings` | The shortest analog benches at the corner crossings, outside CI (`doc/crossings.rst`) |
+| `make offset-sigma` | Untrimmed offset of the extracted comparator on twenty mismatch samples at tt, outside CI (`doc/offset_sigma.rst`) |
 
 `.ci/run` installs what the build uses and calls `make test`.
 
@@ -232,5 +233,6 @@ The make targets are listed below.
 `doc/design_review.rst` holds the design review tables,
 `doc/design_notes.rst` the failures met while building with their causes and
 fixes, `doc/crossings.rst` the runs at the corner crossings,
-`doc/adc_sweep.rst` the recorded sweep of bench adc, and
+`doc/adc_sweep.rst` the recorded sweep of bench adc, `doc/offset_sigma.rst`
+the twenty-sample run of the untrimmed offset, and
 `doc/comparator_layout.png` the drawn comparator.
