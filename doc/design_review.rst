@@ -335,8 +335,8 @@ schematic unless the extraction is named.
      - Units joined at their top plates, a far-plate switch for each unit,
        fixed load removed, reference doubled and tail 24x. The span on the
        extraction is still short at ss_cold and -40 C.
-     - Row trim_span on the extraction, CI run: 15.03 mV at ss_cold and
-       -40 C, 18.64 mV at ss_cold and 27 C, 21.27 mV at tt and -40 C, and
+     - Row trim_span on the extraction, CI run of 6b1f1ab: 15.02 mV at ss_cold and
+       -40 C, 18.62 mV at ss_cold and 27 C, 21.27 mV at tt and -40 C, and
        at least 24.20 mV elsewhere. Listed with its attempts.
    * - F10
      - make test took 193 CPU-minutes and does not fit a two-core CI.
@@ -347,8 +347,9 @@ schematic unless the extraction is named.
        one run and KLU failed bench adc's operating point (design notes,
        section 3.11). The extraction made each run slower, and the budget
        is not met.
-     - The CPU total printed at the end of make test. Listed as
-       trim_run_time, adc_run_time and cpu_budget.
+     - The CPU total printed at the end of make test: 473.1 CPU-minutes
+       and 83.0 minutes on 8 cores (clean-clone CI run of 6b1f1ab; 621.8
+       before). Listed as trim_run_time, adc_run_time and cpu_budget.
    * - F11
      - The com well and the boosted well carry no capacitance.
      - Minor

@@ -60,7 +60,7 @@ Two commands cover normal use. Both need the tools of section 6.
 | Command | What it does | Cost |
 |---|---|---|
 | `make convert` | Draws the comparator, runs the tester's trim search and converts the eight DC inputs at tt, then prints each code beside its ideal and one verdict line | about 40 minutes of one core |
-| `make test` | Everything that CI runs, ending with `signoff run` on both configurations and the CPU total | 621.8 CPU-minutes and 108.7 minutes on 8 cores in the CI run of 2026-12-25, most of it in bench trim |
+| `make test` | Everything that CI runs, ending with `signoff run` on both configurations and the CPU total | 473.1 CPU-minutes and 83.0 minutes on 8 cores in the clean-clone CI run of commit 6b1f1ab (2026-12-25), most of it in bench trim |
 
 `make convert` prints its progress once a minute. A run that fails keeps
 the last good one in `build/convert/last` and leaves its own in
@@ -149,14 +149,14 @@ from its schematic. The figures come from `signoff sim` runs of one bench at
 one corner while the release was built (a nominal sample unless samples are
 named), from `signoff run signoff/comparator.toml` for the decision time,
 and, for the trim rows, from the 90 trim runs of the clean-clone CI run of
-`make test` on 2026-12-25. Each CI run writes its whole table to
+`make test` of commit 6b1f1ab on 2026-12-25. Each CI run writes its whole table to
 `build/signoff/gyrtrimsar/spec/table.md`.
 
 | Row | Limit | Figure | Runs |
 |---|---|---|---|
-| offset_after_trim | within ±3.9 mV | -3.27 to +1.32 mV over 90 runs (worst ff_hot, 125 C, sample 1) | trim: tt, ss_cold, ff_hot at -40, 27 and 125 C, ten samples each (CI run) |
+| offset_after_trim | within ±3.9 mV | -3.27 to +1.33 mV over 90 runs (worst ff_hot, 125 C, sample 1) | trim: tt, ss_cold, ff_hot at -40, 27 and 125 C, ten samples each (CI run) |
 | offset_after_trim_stretch (stretch) | within ±2.5 mV | -3.27 mV, missed in one run | as above |
-| trim_span | at least 24 mV | 15.03 mV at ss_cold, -40 C; 18.64 mV at ss_cold, 27 C; 21.27 mV at tt, -40 C; 24.20 mV or more elsewhere | as above; not met, listed |
+| trim_span | at least 24 mV | 15.02 mV at ss_cold, -40 C; 18.62 mV at ss_cold, 27 C; 21.27 mV at tt, -40 C; 24.20 mV or more elsewhere | as above; not met, listed |
 | trim_cover | at least 0 mV | 11.43 mV at worst (ss_cold, -40 C) | as above |
 | decision_time | at most 6 ns | 5.63 ns (ss_cold), 2.43 ns (tt), 1.58 ns (ff_hot) | decision, comparator configuration |
 | dc_inputs_tt | at most 1 LSB | 1 LSB (inputs 1 and 254 read 0 and 255) | adc at tt |
@@ -196,9 +196,9 @@ given below. These are the only CPU figures of this release.
 
 | Bench | CPU a run | Runs in make test |
 |---|---|---|
-| trim (extracted comparator) | 245 to 328 s, the mean of each corner and temperature in the CI run | 90 |
-| adc | 2065 s at tt, 2126 s at ss_cold, 1844 s at ff_hot (CI run) | 3 |
-| tester_check (make test-tester) | 837 s | 1 |
+| trim (extracted comparator) | 164 to 248 s; the mean of each corner and temperature 184 to 231 s (CI run of 6b1f1ab) | 90 |
+| adc | 1901 s at tt, 1960 s at ss_cold, 1715 s at ff_hot (CI run of 6b1f1ab) | 3 |
+| tester_check (make test-tester) | 665 s (CI run of 6b1f1ab) | 1 |
 
 Rows and parts that are not met or not built yet are listed in
 `signoff/pending`, which `make test` prints in full.
