@@ -59,10 +59,10 @@ proc rig::open {} {
     #   tt 27 C sample 1: 100 ps gave offset -0.098, span 24.272, half step
     #   -0.844 in 210 s; 25 ps -0.056, 24.258, -0.850 in 410 s; 1 ns
     #   -0.145, 24.275, -0.855 in 162 s.
-    #   ff_hot -40 C sample 3: 1 ns stalled in the half-step search at code
-    #   15 for over 15 minutes of CPU, its time steps collapsed and ngspice
-    #   grew to 1.4 GB, where 100 ps took 253 s in CI; 300 ps passed it in
-    #   149 s but was not tried wider.
+    #   ff_hot -40 C sample 3, with KLU: 1 ns stalled in the half-step
+    #   search at code 15 for over 15 minutes of CPU, its time steps
+    #   collapsed and ngspice grew to 1.4 GB, where 100 ps took 253 s in CI;
+    #   300 ps passed it in 149 s but was not tried wider.
     #   KLU gave the trip points of the default solver to 0.1 uV for 7 %
     #   less CPU, but its operating point failed in bench adc, so it is not
     #   used.

@@ -157,10 +157,12 @@ other nineteen give 1.793 mV about a mean of -1.86 mV. The deck bisects
 over single decisions, each from its own operating point, and such a first
 decision is known to trip off (section 1.3). A trial outside the project
 that ran a decision of the other sign first left the input unsettled
-(1 kohm into the array, 1.9 ns) and was not conclusive. The mean of about
--1.9 mV is larger than bench trim's offsets at tt (sample 1: -0.10 mV from
-the continuous rig, -0.61 mV from this deck), so part of it is the deck's
-method. Not fixed; listed as offset_sigma_run in ``signoff/pending``.
+(1 kohm into the array, 1.9 ns) and was not conclusive. A sample number
+of this deck and one of bench trim are different draws, because the two
+fixtures place their kit cells in another order, so no part can be compared
+between them. Whether the mean of about -1.9 mV or sample 16 comes from the
+deck's method or from the circuit is not isolated. Not fixed; listed as
+offset_sigma_run in ``signoff/pending``.
 
 2. Logic
 ========
@@ -296,15 +298,16 @@ file. The bench now removes the run file before each search.
 ------------------------------------------
 
 To cut the CPU of bench trim, the rig's step limit was raised from 100 ps
-to 1 ns and the sparse solver changed to KLU (runs outside signoff on the
-CI run's netlists, one run alone on this machine). At tt and 27 C, sample
-1, the run took 162 s in place of 210 s and read trip points within 0.09 mV
-of a 25 ps reference (100 ps: 0.04 mV); ten runs at ff_hot and -40 C took
-116 to 153 s. Sample 3 at ff_hot and -40 C then stalled in the half-step
-search at code 15: one cycle ran for over 15 minutes of CPU while ngspice
-grew to 1.4 GB, so its time steps had collapsed without reaching
-'timestep too small'. The same sample took 253 s at 100 ps in CI, and 149 s
-at 300 ps. KLU gave the default solver's trip points to 0.1 uV for 7 % less
+to 1 ns and the sparse solver changed to KLU. Runs outside signoff on the
+CI run's netlists, one at a time beside other work: at tt and 27 C, sample
+1, 1 ns took 162 s in place of 210 s and read trip points within 0.09 mV
+of a 25 ps reference (100 ps: 0.04 mV). ``signoff sim`` of bench trim at
+ff_hot with 1 ns and KLU then ran nine runs at -40 C in 116 to 153 s each,
+but sample 3 stalled in the half-step search at code 15: one cycle ran for
+over 15 minutes of CPU while ngspice grew to 1.4 GB, so its time steps had
+collapsed without reaching 'timestep too small'. The stall was reproduced
+outside signoff. The same sample took 253 s at 100 ps in CI, and 149 s at
+300 ps with KLU. KLU gave the default solver's trip points to 0.1 uV for 7 % less
 CPU, but in bench adc its operating point of the conversions failed
 ('Transient op failed, timestep too small' after gmin and source stepping),
 as it had once before. Both were dropped: the rig keeps the 100 ps limit
