@@ -56,13 +56,15 @@ proc rig::open {} {
     puts $channel ".include [file join $::root benches comparator_fixture.sp]"
     # Step limit and solver, bench trim (trip points in mV, CPU of one run
     # alone on this machine):
-    #   tt 27 C sample 1: 100 ps gave offset -0.098, span 24.272, half step
-    #   -0.844 in 210 s; 25 ps -0.056, 24.258, -0.850 in 410 s; 1 ns
-    #   -0.145, 24.275, -0.855 in 162 s.
-    #   ff_hot -40 C sample 3, with KLU: 1 ns stalled in the half-step
-    #   search at code 15 for over 15 minutes of CPU, its time steps
-    #   collapsed and ngspice grew to 1.4 GB, where 100 ps took 253 s in CI;
-    #   300 ps passed it in 149 s but was not tried wider.
+    #   tt 27 C sample 1: 25 ps gave offset -0.056, span 24.258, half step
+    #   -0.850 in 410 s; 100 ps -0.091, 24.283, -0.855 in 158 s; 300 ps
+    #   -0.151, 24.294, -0.840 in 129 s; 1 ns -0.145, 24.275, -0.855 in
+    #   162 s.
+    #   ff_hot: 1 ns (with KLU) stalled at -40 C sample 3 in the half-step
+    #   search for over 15 minutes of CPU, its time steps collapsed and
+    #   ngspice grew to 1.4 GB. 300 ps passed that run but stalled at 27 C
+    #   sample 7, again near the end of the half-step searches, and 29 of
+    #   the corner's 30 runs took 125 to 161 s.
     #   KLU gave the trip points of the default solver to 0.1 uV for 7 %
     #   less CPU, but its operating point failed in bench adc, so it is not
     #   used.
@@ -303,6 +305,32 @@ proc rig::trip {at_code at_test low high} {
         cycle $middle
     }
     return [measure::trip_search rig::cycle $low $high 0.05 1.0]
+}
+
+# Trip points at code 16, code 0 and the codes given, in mV, under the
+# present conditions, as a dict by code.
+# Brackets after the first trip point come from it and the step. On the
+# extracted comparator the step is about 1.6 mV at tt and 27 C and follows
+# absolute temperature to within 0.75 to 1.1 times across the corners
+# (0.94 mV at ss_cold and -40 C, 2.0 mV at ff_hot and 125 C), so code 0 is
+# searched from 0.5 to 2 times the reach that the guess gives. The centre
+# step runs up to 1.4 times the mean, so 2.5 mV either side holds every
+# other code. A bracket that misses costs one wider search, not a figure.
+proc rig::code_trips {temperature codes} {
+    set guess [expr {1.6 * ($temperature + 273.15) / 300.15}]
+    set trips [dict create]
+    dict set trips 16 [trip 16 0 -10.0 10.0]
+    set before [dict get $trips 16]
+    set reach [expr {16 * $guess}]
+    dict set trips 0 [trip 0 0 [expr {$before - 2.0 * $reach}] [expr {$before - 0.5 * $reach}]]
+    set step [expr {($before - [dict get $trips 0]) / 16.0}]
+    foreach at $codes {
+        if {![dict exists $trips $at]} {
+            set expected [expr {$before + ($at - 16) * $step}]
+            dict set trips $at [trip $at 0 [expr {$expected - 2.5}] [expr {$expected + 2.5}]]
+        }
+    }
+    return $trips
 }
 
 # ==============================================================================

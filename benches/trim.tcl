@@ -35,29 +35,11 @@ set code [tester::read_run $runfile]
 # Trip points at the run's temperature and supply, code held
 # ==============================================================================
 
-# Brackets after the first trip point come from it and the step. On the
-# extracted comparator the step is about 1.6 mV at tt and 27 C and follows
-# absolute temperature to within 0.75 to 1.1 times across the corners
-# (0.94 mV at ss_cold and -40 C, 2.0 mV at ff_hot and 125 C), so code 0 is
-# searched from 0.5 to 2 times the reach that the guess gives. The centre
-# step runs up to 1.4 times the mean, so 2.5 mV either side holds every
-# other code. A bracket that misses costs one wider search, not a figure.
 rig::conditions $temperature [rig::need SIGNOFF_VDD] [rig::need SIGNOFF_DVDD]
 set run_transfer [rig::measure_transfer]
-set guess [expr {1.6 * ($temperature + 273.15) / 300.15}]
-
-set trips [dict create]
-dict set trips 16 [rig::trip 16 0 -10.0 10.0]
+set trips [rig::code_trips $temperature [list 31 15 $code]]
 set before [dict get $trips 16]
-set reach [expr {16 * $guess}]
-dict set trips 0 [rig::trip 0 0 [expr {$before - 2.0 * $reach}] [expr {$before - 0.5 * $reach}]]
 set step [expr {($before - [dict get $trips 0]) / 16.0}]
-foreach at [list 31 15 $code] {
-    if {![dict exists $trips $at]} {
-        set expected [expr {$before + ($at - 16) * $step}]
-        dict set trips $at [rig::trip $at 0 [expr {$expected - 2.5}] [expr {$expected + 2.5}]]
-    }
-}
 
 # Half step
 # With TEST high the pins see the source times the transfer measured at the

@@ -86,7 +86,9 @@ xshunton_p2  shunt_on  gate_sense shunt_mid avdd sg13_lv_pmos w=0.6u l=0.13u ng=
 * on the top plate while holding (bench top_plate), keeps 191 ohm at ss_cold
 * and leaves 0.10 to 0.31 LSB of injection. A 9 to 22 um pair nearly cancels
 * the injection but adds 12 to 15 fF, and at tt and ff_hot both errors widen
-* the codes at full scale, so their sum is larger.
+* the codes at full scale, so their sum is larger. Inner widths of 11, 13
+* and 19 um settled the full-scale step at ss_cold to 0.157, 0.143 and
+* 0.122 LSB in place of 0.167 LSB, for about 0.5 fF more plate a micron.
 xouter       middle    gate       vin      vss  sg13_lv_nmos w=18u  l=0.13u ng=6 as=4.32p  ad=3.42p  ps=26.88u pd=20.28u
 xinner       top       gate       middle   vss  sg13_lv_nmos w=10u  l=0.13u ng=4 as=2.65p  ad=1.9p   ps=17.12u pd=11.52u
 

@@ -149,20 +149,79 @@ ff_hot (``signoff run`` of the comparator configuration).
 1.11 Untrimmed offset on the extraction
 ---------------------------------------
 
-``make offset-sigma`` ran deck comparator_offset on twenty mismatch samples
-at tt, 27 C and 1.2 V with the extracted comparator. The sigma at code 16 is
-4.220 mV against the 1.6 mV target, and the mean is -2.72 mV. One sample
-(16) reads -19.04 mV at every code, with the normal step of 1.654 mV; the
-other nineteen give 1.793 mV about a mean of -1.86 mV. The deck bisects
-over single decisions, each from its own operating point, and such a first
-decision is known to trip off (section 1.3). A trial outside the project
-that ran a decision of the other sign first left the input unsettled
-(1 kohm into the array, 1.9 ns) and was not conclusive. A sample number
-of this deck and one of bench trim are different draws, because the two
-fixtures place their kit cells in another order, so no part can be compared
-between them. Whether the mean of about -1.9 mV or sample 16 comes from the
-deck's method or from the circuit is not isolated. Not fixed; listed as
-offset_sigma_run in ``signoff/pending``.
+``make offset-sigma`` first ran deck comparator_offset on twenty mismatch
+samples at tt, 27 C and 1.2 V with the extracted comparator. It gave a sigma
+of 4.220 mV at code 16, because sample 16 read -19.04 mV at every code; the
+other nineteen gave 1.793 mV. The deck bisected over single decisions, each
+from its own operating point. For samples 1 to 10 its trip points sat 0.34 to
+0.52 mV below those of bench trim at tt and 27 C (CI run of commit 6b1f1ab),
+so the two draw the same mismatch, and an earlier note that they were
+different draws was wrong. Bench trim run on sample 16 (outside signoff,
+seed 16, 100 ps step limit) read -0.765 mV at code 16, not -19.04 mV, so the
+outlier came from the deck's method and not from the circuit. The deck was
+replaced by bench offset (``benches/offset.tcl``), which searches the trip
+points at codes 16, 0, 31 and 15 in one continuous transient, as bench trim
+does, and gives the untrimmed offset as the mean of codes 15 and 16. Its
+twenty samples give a sigma of 1.728 mV about a mean of -1.941 mV, with a
+step of 1.599 to 1.611 mV (``doc/offset_sigma.rst``). That is under the
+plan's 1.8 mV and over the 1.6 mV target, and stays listed as
+offset_sigma_run. The 8 % left would take about 17 % more pair area, which
+adds about 3 fF to a comparator input already twice its 15 fF budget.
+
+1.12 Sampling settling at ss_cold
+---------------------------------
+
+Bench sampling settles the full-scale step (1 V on each side) at ss_cold to
+0.167 LSB, differential, against the plan's 0.1 LSB, with 191 ohm of switch.
+Wider inner devices were tried with ``signoff sim`` of bench sampling at
+ss_cold, ff_hot and tt (outer device 18 um in each).
+
+========== ========= ========= ============================ ==================
+Inner      Settling  Ron       Injection, tt / ss / ff      Whole top plate,
+           ss_cold   ss_cold                                bench top_plate
+========== ========= ========= ============================ ==================
+10 um      0.167 LSB 191 ohm   0.190 / 0.096 / 0.305 LSB    43.0 to 46.6 fF
+11 um      0.157 LSB 179 ohm   0.186 / 0.085 / 0.302 LSB    43.7 to 47.2 fF
+13 um      0.143 LSB 160 ohm   0.176 / 0.063 / 0.290 LSB    not run
+19 um      0.122 LSB 129 ohm   0.143 / 0.001 / 0.227 LSB    49.2 to 51.6 fF (tt)
+========== ========= ========= ============================ ==================
+
+The source's 1 kohm and the 4.25 pF array at ss_cold with the wcs
+capacitors give 4.25 ns without any switch, and the 38 ns window then
+leaves 0.034 LSB. With 129 ohm a single time constant predicts 0.093 LSB
+where the bench gives 0.122 LSB, so part of the window goes to the switch's
+turn-on, which was not measured apart. Reaching 0.1 LSB
+would take the switch well under 129 ohm and the plate past 52 fF, against
+its 30 plus or minus 9 fF. Each extra micron adds about 0.5 fF of plate, and
+with it a gain error that widens the full-scale codes at tt and ff_hot by
+more than the injection it saves (section 1.8). The 10 um inner device is
+kept, and the figure is listed as sampling_settling with these attempts.
+
+1.13 Comparator input capacitance
+---------------------------------
+
+Bench top_plate gives the extracted comparator's input as 29.2 to 34.1 fF
+a side, against the 15 fF budget, where its schematic gives 19.8 to
+21.4 fF, so about 10 fF of it is drawn wiring. Three narrower input pairs
+were run on the comparator's schematic, in copies of the tree outside the
+project, with bench top_plate at tt and twenty samples of bench offset at
+tt (with a 300 ps step limit, which moves a trip point by less than
+0.1 mV).
+
+=================== ===================== ==========================
+Input pair          Input, schematic, tt  Untrimmed sigma, schematic
+=================== ===================== ==========================
+20 um, 0.26 um      20.7 to 21.4 fF       1.84 mV
+20 um, 0.2 um       18.7 to 19.4 fF       2.02 mV
+14 um, 0.26 um      15.1 to 15.9 fF       2.15 mV
+10 um, 0.26 um      11.3 to 12.1 fF       2.46 mV
+=================== ===================== ==========================
+
+Every narrower pair takes the sigma past the plan's 1.8 mV, and even the
+10 um pair would leave about 21 fF once the wiring is added. Both budgets
+together need the input wiring cut to a few fF in the layout and a pair
+that matches better for its area. The 20 um pair is kept, and the figure
+is listed as comparator_input_capacitance.
 
 2. Logic
 ========
@@ -318,6 +377,18 @@ itself moves them), and the code-0 bracket drawn from the extraction's step
 of 1.6 mV at 27 C in place of the schematic's 2.5 mV. The cause of the
 stall is not known; it is recorded in ``signoff/pending`` under
 trim_run_time.
+
+A 300 ps limit with the default solver was then compared with 100 ps on
+three runs outside signoff, one at a time: tt, 27 C, sample 1 (offset
+-0.151 against -0.091 mV, span 24.294 against 24.283 mV, half step -0.840
+against -0.855 mV, 129 s against 158 s of CPU), ff_hot, -40 C, sample 3,
+the run that stalled at 1 ns (offset within 0.02 mV, span equal, half step
+within 0.03 mV, 127 s), and ss_cold, -40 C, sample 1 (offset within
+0.02 mV, span within 0.03 mV, 127 s). ``signoff sim`` of bench trim at
+ff_hot with 300 ps then ran 29 of its 30 runs in 125 to 161 s, but 27 C
+sample 7 stalled after 117 decisions, near the end of the half-step
+searches, and was stopped by signoff's 20 minute limit. The rig stays at
+100 ps.
 
 4. Layout
 =========

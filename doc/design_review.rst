@@ -169,9 +169,9 @@ the specification and the changed plan, with the findings in section 3.
      - Budget at the largest step: untrimmed sigma target lowered to
        1.6 mV, which allows 4.97 mV (3.1 sigma) at 125 C.
      - Row offset_after_trim at 125 C, ten samples at each corner (bench
-       trim). The twenty-sample sigma run of deck comparator_offset on the
-       extraction (make offset-sigma) gives 4.220 mV with one sample at
-       -19.04 mV, and is listed in ``signoff/pending``.
+       trim). The twenty-sample sigma run of bench offset on the
+       extraction (make offset-sigma) gives 1.728 mV, over the target and
+       listed in ``signoff/pending``.
 
 3. Review of the changed plan
 =============================
@@ -217,7 +217,10 @@ the specification and the changed plan, with the findings in section 3.
      - Budget line taken as 0.14 LSB; the DC total becomes 1.36 LSB,
        still inside 1.5 LSB.
      - settle_lsb of the design bench sampling, which counts both sides:
-       0.127 LSB at ss_cold.
+       0.127 LSB at ss_cold with the first 9 um and 22 um switch, 0.167 LSB
+       with the 18 um and 10 um switch kept since. Listed as
+       sampling_settling with three wider inner devices tried (design
+       notes, section 1.12).
    * - T5
      - Code 16 carries one unit of difference, so offset_before_mv reads
        the offset plus half a step.
@@ -289,8 +292,12 @@ schematic unless the extraction is named.
        was narrowed to 5.6 to 6.8 fF, which brings the plate to 32.4 to
        35.0 fF on the comparator's schematic. The extraction adds about
        10 fF on each input, so the plate is 43.0 to 46.6 fF there. Not met.
+       Three narrower pairs brought the schematic's input to 11.3 to
+       19.4 fF but the untrimmed sigma to 2.02 to 2.46 mV, over the plan's
+       1.8 mV, so the pair is kept (design notes, section 1.13).
      - Bench top_plate at tt, ss_cold and ff_hot, on the schematic and the
-       extraction. Listed as comparator_input_capacitance.
+       extraction, and bench offset over twenty samples for each pair
+       tried. Listed as comparator_input_capacitance.
    * - F5
      - The noise deck drives half the differential and runs at the run's
        temperature, and the TEST short divides the search's source.
@@ -343,9 +350,9 @@ schematic unless the extraction is named.
      - Serious
      - One continuous transient in the trim rig, narrow brackets, a 100 ps
        step compared with 50 ps and 25 ps, trip points resolved to 0.05 mV,
-       and the two configurations run at once. A 1 ns step limit stalled
-       one run and KLU failed bench adc's operating point (design notes,
-       section 3.11). The extraction made each run slower, and the budget
+       and the two configurations run at once. Step limits of 1 ns and
+       300 ps each stalled one run, and KLU failed bench adc's operating
+       point (design notes, section 3.11). The extraction made each run slower, and the budget
        is not met.
      - The CPU total printed at the end of make test: 473.1 CPU-minutes
        and 83.0 minutes on 8 cores (clean-clone CI run of 6b1f1ab; 621.8
@@ -373,9 +380,12 @@ schematic unless the extraction is named.
      - The twenty-sample run was made. The bias was doubled for speed on
        the extraction, not made less tied to the supply.
      - Deck comparator_offset, twenty samples at tt: sigma 1.878 mV on
-       the drawn cell's schematic, above the 1.8 mV of the plan; 4.220 mV
-       on the extraction (make offset-sigma, doc/offset_sigma.rst), 1.793 mV
-       without sample 16 at -19.04 mV. Listed as offset_sigma_run.
+       the drawn cell's schematic. On the extraction that deck read
+       sample 16 at -19.04 mV, an artefact of its single decisions from an
+       operating point (design notes, section 1.11); bench offset, which
+       searches as bench trim does, gives 1.728 mV over twenty samples
+       (make offset-sigma, doc/offset_sigma.rst), under the plan's 1.8 mV
+       and over the 1.6 mV target. Listed as offset_sigma_run.
    * - F14
      - An off unit leaves its switch's junction in series, so the centre
        step is 1.4 times the mean.

@@ -8,104 +8,127 @@ gyrtrimsar Comparator Offset, Untrimmed
 1. Run
 ======
 
-Design bench offset (deck benches/comparator_offset.sp) at tt, 27 C
-and 1.2 V, 20 mismatch samples of signoff's default seed, with the
-comparator simulated from the extraction of its layout
-(layout/comparator.tcl). Each trip point is a bisection over single
-decisions from reset at trim code 16, in mV at the comparator's inputs
-(no TEST short, no vote noise). The step is the span from code 0 to
-code 31 over 31.
+Design bench offset (benches/offset.tcl) at tt, 27 C and 1.2 V,
+20 mismatch samples of signoff's default seed, with the comparator
+simulated from the extraction of its layout (layout/comparator.tcl). Trip
+points are searched as in bench trim: one continuous transient at
+50 MHz, the input settled before each decision that is read, to 0.05 mV,
+in mV at the comparator's inputs (TEST low, no vote noise). The arrays
+are balanced between codes 15 and 16, so the untrimmed offset is the
+mean of the trip points at those codes. The step is the span from code 0
+to code 31 over 31.
 
 2. Results
 ==========
 
-Mean trip point -2.720 mV, sigma 4.220 mV over 20 samples (n-1 in
+Mean untrimmed offset -1.941 mV, sigma 1.728 mV over 20 samples (n-1 in
 the sigma), against the 1.6 mV target of the offset budget.
 
 .. list-table::
    :header-rows: 1
 
    * - Sample
+     - Untrimmed offset (mV)
      - Trip at code 16 (mV)
      - Step (mV)
      - Note
    * - 1
-     - -0.607
-     - 1.657
+     - -0.655
+     - -0.091
+     - 1.605
      - 
    * - 2
-     - -5.077
-     - 1.654
+     - -5.170
+     - -4.652
+     - 1.601
      - 
    * - 3
-     - -0.355
-     - 1.652
+     - -0.420
+     - 0.151
+     - 1.601
      - 
    * - 4
-     - -0.414
-     - 1.654
+     - -0.621
+     - -0.050
+     - 1.603
      - 
    * - 5
-     - -2.970
-     - 1.652
+     - -3.033
+     - -2.503
+     - 1.601
      - 
    * - 6
-     - -1.937
-     - 1.654
+     - -2.019
+     - -1.474
+     - 1.602
      - 
    * - 7
-     - -1.725
-     - 1.654
+     - -1.913
+     - -1.350
+     - 1.602
      - 
    * - 8
-     - -3.158
-     - 1.653
+     - -3.262
+     - -2.700
+     - 1.602
      - 
    * - 9
-     - -1.488
-     - 1.659
+     - -1.588
+     - -1.014
+     - 1.608
      - 
    * - 10
-     - -1.014
-     - 1.652
+     - -1.265
+     - -0.677
+     - 1.602
      - 
    * - 11
-     - 0.594
-     - 1.652
+     - 0.430
+     - 0.973
+     - 1.599
      - 
    * - 12
-     - 0.018
-     - 1.655
+     - -0.181
+     - 0.407
+     - 1.603
      - 
    * - 13
-     - -2.823
-     - 1.653
+     - -2.920
+     - -2.349
+     - 1.601
      - 
    * - 14
-     - 0.511
-     - 1.651
+     - 0.369
+     - 0.897
+     - 1.599
      - 
    * - 15
-     - -1.637
-     - 1.657
+     - -1.771
+     - -1.199
+     - 1.604
      - 
    * - 16
-     - -19.044
-     - 1.654
+     - -1.311
+     - -0.765
+     - 1.605
      - 
    * - 17
-     - -1.215
-     - 1.660
+     - -1.204
+     - -0.656
+     - 1.607
      - 
    * - 18
-     - -4.996
-     - 1.663
+     - -5.123
+     - -4.556
+     - 1.611
      - 
    * - 19
-     - -1.827
-     - 1.653
+     - -1.908
+     - -1.289
+     - 1.599
      - 
    * - 20
-     - -5.238
-     - 1.660
+     - -5.255
+     - -4.689
+     - 1.610
      - 

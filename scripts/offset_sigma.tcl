@@ -4,10 +4,10 @@
 # ------------------------------------------------------------------------------
 #
 # Usage: tclsh scripts/offset_sigma.tcl ?-jN? ?--report?
-# Runs design bench offset (deck comparator_offset) at tt, 27 C and 1.2 V on
+# Runs design bench offset (benches/offset.tcl) at tt, 27 C and 1.2 V on
 # twenty mismatch samples, with the comparator simulated from its layout's
 # extraction, and writes doc/offset_sigma.rst. --report only reads the logs
-# that a run has left. A sample without both figures is a failed sample and
+# that a run has left. A sample without every figure is a failed sample and
 # makes the script exit 1; no sample is left out of the sigma.
 
 set root    [file dirname [file dirname [file normalize [info script]]]]
@@ -49,21 +49,24 @@ set rows {}
 set trips {}
 set failed 0
 for {set sample 1} {$sample <= $samples} {incr sample} {
-    set log [file join $out spec offset ${corner}_sample_$sample run.log]
-    set trip ""
-    set step ""
+    set log [file join $out spec offset ${corner}_sample_$sample command.log]
+    set figures {}
     if {[file exists $log]} {
         set text [read_text $log]
-        regexp -line {^trip_mv = (\S+)\s*$} $text -> trip
-        regexp -line {^step_mv = (\S+)\s*$} $text -> step
+        foreach name {offset_untrimmed_mv trip_16_mv step_mv} {
+            if {[regexp -line "^$name = (\\S+)\\s*\$" $text -> value] && [string is double -strict $value]} {
+                lappend figures $value
+            }
+        }
     }
-    if {![string is double -strict $trip] || ![string is double -strict $step]} {
-        lappend rows [list $sample "failed: no trip_mv and step_mv in [file tail $log]" "" ""]
+    if {[llength $figures] != 3} {
+        lappend rows [list $sample "failed: no offset_untrimmed_mv, trip_16_mv and step_mv in [file tail $log]" "" "" ""]
         incr failed
         continue
     }
-    lappend trips $trip
-    lappend rows [list $sample "" [format %.3f $trip] [format %.3f $step]]
+    lassign $figures offset trip step
+    lappend trips $offset
+    lappend rows [list $sample "" [format %.3f $offset] [format %.3f $trip] [format %.3f $step]]
 }
 
 set count [llength $trips]
@@ -91,19 +94,21 @@ puts $channel ""
 puts $channel "1. Run"
 puts $channel "======"
 puts $channel ""
-puts $channel "Design bench offset (deck benches/comparator_offset.sp) at $corner, 27 C"
-puts $channel "and 1.2 V, $samples mismatch samples of signoff's default seed, with the"
-puts $channel "comparator simulated from the extraction of its layout"
-puts $channel "(layout/comparator.tcl). Each trip point is a bisection over single"
-puts $channel "decisions from reset at trim code 16, in mV at the comparator's inputs"
-puts $channel "(no TEST short, no vote noise). The step is the span from code 0 to"
-puts $channel "code 31 over 31."
+puts $channel "Design bench offset (benches/offset.tcl) at $corner, 27 C and 1.2 V,"
+puts $channel "$samples mismatch samples of signoff's default seed, with the comparator"
+puts $channel "simulated from the extraction of its layout (layout/comparator.tcl). Trip"
+puts $channel "points are searched as in bench trim: one continuous transient at"
+puts $channel "50 MHz, the input settled before each decision that is read, to 0.05 mV,"
+puts $channel "in mV at the comparator's inputs (TEST low, no vote noise). The arrays"
+puts $channel "are balanced between codes 15 and 16, so the untrimmed offset is the"
+puts $channel "mean of the trip points at those codes. The step is the span from code 0"
+puts $channel "to code 31 over 31."
 puts $channel ""
 puts $channel "2. Results"
 puts $channel "=========="
 puts $channel ""
 if {$count >= 2} {
-    puts $channel [format "Mean trip point %.3f mV, sigma %.3f mV over %d samples (n-1 in" $mean $sigma $count]
+    puts $channel [format "Mean untrimmed offset %.3f mV, sigma %.3f mV over %d samples (n-1 in" $mean $sigma $count]
     puts $channel [format "the sigma), against the %.1f mV target of the offset budget." $target]
 } else {
     puts $channel "Fewer than two samples gave figures, so no sigma is given."
@@ -116,12 +121,14 @@ puts $channel ".. list-table::"
 puts $channel "   :header-rows: 1"
 puts $channel ""
 puts $channel "   * - Sample"
+puts $channel "     - Untrimmed offset (mV)"
 puts $channel "     - Trip at code 16 (mV)"
 puts $channel "     - Step (mV)"
 puts $channel "     - Note"
 foreach row $rows {
-    lassign $row sample note trip step
+    lassign $row sample note offset trip step
     puts $channel "   * - $sample"
+    puts $channel "     - $offset"
     puts $channel "     - $trip"
     puts $channel "     - $step"
     puts $channel "     - $note"

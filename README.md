@@ -176,8 +176,8 @@ under its rule.
 
 The design benches of the blocks gave the figures below, from `signoff sim`
 at each corner on the schematics of the switch, array and drivers, with the
-comparator on the plates. Charge injection and settling at ss_cold miss their
-budgets and are listed.
+comparator on the plates. Charge injection, settling at ss_cold and the
+offset sigma miss their budgets and are listed.
 
 | Figure | Budget | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -190,6 +190,7 @@ budgets and are listed.
 | Whole top plate, extracted comparator | 30 ± 9 fF | 43.0 to 46.6 fF over the corners | | |
 | MSB bottom-plate time constant | 1.1 ns | 0.32 ns | 0.45 ns | 0.25 ns |
 | MSB bottom-plate error at 7.5 ns | 0.07 LSB | 0.0001 LSB | 0.0001 LSB | 0.007 LSB |
+| Untrimmed comparator offset sigma, twenty samples, extracted (bench offset, `make offset-sigma`) | 1.6 mV | 1.728 mV | | |
 
 The CPU time of each bench run, from the `cpu_s` figure that each prints, is
 given below. These are the only CPU figures of this release.
