@@ -312,7 +312,7 @@ proc rig::trip {at_code at_test low high} {
 # Brackets after the first trip point come from it and the step. On the
 # extracted comparator the step is about 1.6 mV at tt and 27 C and follows
 # absolute temperature to within 0.75 to 1.1 times across the corners
-# (0.94 mV at ss_cold and -40 C, 2.0 mV at ff_hot and 125 C), so code 0 is
+# (1.0 mV at ss_cold and -40 C, 2.1 mV at ff_hot and 125 C), so code 0 is
 # searched from 0.5 to 2 times the reach that the guess gives. The centre
 # step runs up to 1.4 times the mean, so 2.5 mV either side holds every
 # other code. A bracket that misses costs one wider search, not a figure.

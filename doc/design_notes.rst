@@ -136,6 +136,15 @@ extraction gives a span of 24.39 mV at tt and 15.07 mV at ss_cold and
 contrast needs the far node on the upper plate with less under it, a larger
 unit with a faster tail, or a much shorter integrating node.
 
+The step also spreads widely over the corners: 1.00 mV at ss_cold and
+-40 C, 1.60 mV at tt and 27 C and 2.12 mV at ff_hot and 125 C (bench trim,
+CI run of commit 6b1f1ab). A span of 26.4 mV at ss_cold and -40 C needs a
+step of 1.75 mV there, which by the same ratios is about 2.8 mV at tt and
+3.7 mV at ff_hot and 125 C, over the plan's 2.6 mV. The residual of a trim
+made at 27 C then grows at 125 C, where offset_after_trim already reaches
+-3.27 mV of its 3.9 mV limit, so a rework must also make the step follow
+the corners less.
+
 1.10 Decision time on the extraction
 ------------------------------------
 
@@ -190,9 +199,9 @@ The source's 1 kohm and the 4.25 pF array at ss_cold with the wcs
 capacitors give 4.25 ns without any switch, and the 38 ns window then
 leaves 0.034 LSB. With 129 ohm a single time constant predicts 0.093 LSB
 where the bench gives 0.122 LSB, so part of the window goes to the switch's
-turn-on, which was not measured apart. Reaching 0.1 LSB
-would take the switch well under 129 ohm and the plate past 52 fF, against
-its 30 plus or minus 9 fF. Each extra micron adds about 0.5 fF of plate, and
+turn-on, which was not measured apart. Reaching 0.1 LSB would take the
+switch well under 129 ohm and the plate past 52 fF, against its 30 plus or
+minus 9 fF. Each extra micron adds about 0.5 fF of plate, and
 with it a gain error that widens the full-scale codes at tt and ff_hot by
 more than the injection it saves (section 1.8). The 10 um inner device is
 kept, and the figure is listed as sampling_settling with these attempts.
@@ -217,8 +226,11 @@ Input pair          Input, schematic, tt  Untrimmed sigma, schematic
 10 um, 0.26 um      11.3 to 12.1 fF       2.46 mV
 =================== ===================== ==========================
 
-Every narrower pair takes the sigma past the plan's 1.8 mV, and even the
-10 um pair would leave about 21 fF once the wiring is added. Both budgets
+On the schematic the sigma grows by 10 to 34 % as the pair narrows.
+Scaled by the same ratios from the kept pair's 1.728 mV on the extraction,
+the narrower pairs would give about 1.90, 2.02 and 2.31 mV there, each over
+the plan's 1.8 mV, and even the 10 um pair would leave about 21 fF once the
+wiring is added. Both budgets
 together need the input wiring cut to a few fF in the layout and a pair
 that matches better for its area. The 20 um pair is kept, and the figure
 is listed as comparator_input_capacitance.

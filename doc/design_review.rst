@@ -293,8 +293,9 @@ schematic unless the extraction is named.
        35.0 fF on the comparator's schematic. The extraction adds about
        10 fF on each input, so the plate is 43.0 to 46.6 fF there. Not met.
        Three narrower pairs brought the schematic's input to 11.3 to
-       19.4 fF but the untrimmed sigma to 2.02 to 2.46 mV, over the plan's
-       1.8 mV, so the pair is kept (design notes, section 1.13).
+       19.4 fF but its untrimmed sigma from 1.84 mV to 2.02 to 2.46 mV,
+       which scales to about 1.90 to 2.31 mV on the extraction, over the
+       plan's 1.8 mV, so the pair is kept (design notes, section 1.13).
      - Bench top_plate at tt, ss_cold and ff_hot, on the schematic and the
        extraction, and bench offset over twenty samples for each pair
        tried. Listed as comparator_input_capacitance.
@@ -342,7 +343,7 @@ schematic unless the extraction is named.
      - Units joined at their top plates, a far-plate switch for each unit,
        fixed load removed, reference doubled and tail 24x. The span on the
        extraction is still short at ss_cold and -40 C.
-     - Row trim_span on the extraction, CI run of 6b1f1ab: 15.02 mV at ss_cold and
+     - Row trim_span on the extraction, CI runs of 6b1f1ab and 2672e20: 15.02 mV at ss_cold and
        -40 C, 18.62 mV at ss_cold and 27 C, 21.27 mV at tt and -40 C, and
        at least 24.20 mV elsewhere. Listed with its attempts.
    * - F10
@@ -352,11 +353,12 @@ schematic unless the extraction is named.
        step compared with 50 ps and 25 ps, trip points resolved to 0.05 mV,
        and the two configurations run at once. Step limits of 1 ns and
        300 ps each stalled one run, and KLU failed bench adc's operating
-       point (design notes, section 3.11). The extraction made each run slower, and the budget
-       is not met.
-     - The CPU total printed at the end of make test: 473.1 CPU-minutes
-       and 83.0 minutes on 8 cores (clean-clone CI run of 6b1f1ab; 621.8
-       before). Listed as trim_run_time, adc_run_time and cpu_budget.
+       point (design notes, section 3.11). The extraction made each run
+       slower, and the budget is not met.
+     - The CPU total printed at the end of make test: 409.9 CPU-minutes
+       and 70.6 minutes on 8 cores (clean-clone CI run of 2672e20; 473.1
+       for the same benches in the run of 6b1f1ab). Listed as
+       trim_run_time, adc_run_time and cpu_budget.
    * - F11
      - The com well and the boosted well carry no capacitance.
      - Minor

@@ -60,7 +60,7 @@ Two commands cover normal use. Both need the tools of section 6.
 | Command | What it does | Cost |
 |---|---|---|
 | `make convert` | Draws the comparator, runs the tester's trim search and converts the eight DC inputs at tt, then prints each code beside its ideal and one verdict line | about 40 minutes of one core |
-| `make test` | Everything that CI runs, ending with `signoff run` on both configurations and the CPU total | 473.1 CPU-minutes and 83.0 minutes on 8 cores in the clean-clone CI run of commit 6b1f1ab (2026-12-25), most of it in bench trim |
+| `make test` | Everything that CI runs, ending with `signoff run` on both configurations and the CPU total | 409.9 CPU-minutes and 70.6 minutes on 8 cores in the clean-clone CI run of commit 2672e20 (2026-12-25), most of it in bench trim |
 
 `make convert` prints its progress once a minute. A run that fails keeps
 the last good one in `build/convert/last` and leaves its own in
@@ -149,7 +149,7 @@ from its schematic. The figures come from `signoff sim` runs of one bench at
 one corner while the release was built (a nominal sample unless samples are
 named), from `signoff run signoff/comparator.toml` for the decision time,
 and, for the trim rows, from the 90 trim runs of the clean-clone CI run of
-`make test` of commit 6b1f1ab on 2026-12-25. Each CI run writes its whole table to
+`make test` of commit 2672e20 on 2026-12-25. Each CI run writes its whole table to
 `build/signoff/gyrtrimsar/spec/table.md`.
 
 | Row | Limit | Figure | Runs |
@@ -197,9 +197,9 @@ given below. These are the only CPU figures of this release.
 
 | Bench | CPU a run | Runs in make test |
 |---|---|---|
-| trim (extracted comparator) | 164 to 248 s; the mean of each corner and temperature 184 to 231 s (CI run of 6b1f1ab) | 90 |
-| adc | 1901 s at tt, 1960 s at ss_cold, 1715 s at ff_hot (CI run of 6b1f1ab) | 3 |
-| tester_check (make test-tester) | 665 s (CI run of 6b1f1ab) | 1 |
+| trim (extracted comparator) | 153 to 207 s; the mean of each corner and temperature 171 to 193 s (CI run of 2672e20) | 90 |
+| adc | 1605 s at tt, 1640 s at ss_cold, 1403 s at ff_hot (CI run of 2672e20) | 3 |
+| tester_check (make test-tester) | 591 s (CI run of 2672e20) | 1 |
 
 Rows and parts that are not met or not built yet are listed in
 `signoff/pending`, which `make test` prints in full.
