@@ -174,8 +174,7 @@ does, and gives the untrimmed offset as the mean of codes 15 and 16. Its
 twenty samples give a sigma of 1.728 mV about a mean of -1.941 mV, with a
 step of 1.599 to 1.611 mV (``doc/offset_sigma.rst``). That is under the
 plan's 1.8 mV and over the 1.6 mV target, and stays listed as
-offset_sigma_run. The 8 % left would take about 17 % more pair area, which
-adds about 3 fF to a comparator input already twice its 15 fF budget.
+offset_sigma_run. The pairs tried against it are in section 1.13.
 
 1.12 Sampling settling at ss_cold
 ---------------------------------
@@ -206,34 +205,41 @@ with it a gain error that widens the full-scale codes at tt and ff_hot by
 more than the injection it saves (section 1.8). The 10 um inner device is
 kept, and the figure is listed as sampling_settling with these attempts.
 
-1.13 Comparator input capacitance
----------------------------------
+1.13 Input pair against input capacitance and offset
+----------------------------------------------------
 
 Bench top_plate gives the extracted comparator's input as 29.2 to 34.1 fF
 a side, against the 15 fF budget, where its schematic gives 19.8 to
-21.4 fF, so about 10 fF of it is drawn wiring. Three narrower input pairs
-were run on the comparator's schematic, in copies of the tree outside the
-project, with bench top_plate at tt and twenty samples of bench offset at
-tt (with a 300 ps step limit, which moves a trip point by less than
+21.4 fF, so about 10 fF of it is drawn wiring, and the untrimmed sigma is
+1.728 mV against the 1.6 mV target. Three narrower and two wider input
+pairs were run on the comparator's schematic, in copies of the tree outside
+the project, with bench top_plate at tt and twenty samples of bench offset
+at tt (with a 300 ps step limit, which moves a trip point by less than
 0.1 mV).
 
 =================== ===================== ==========================
 Input pair          Input, schematic, tt  Untrimmed sigma, schematic
 =================== ===================== ==========================
+28 um, 0.26 um      28.0 to 28.9 fF       1.61 mV (19 samples)
+24 um, 0.26 um      24.4 to 25.1 fF       1.69 mV
 20 um, 0.26 um      20.7 to 21.4 fF       1.84 mV
 20 um, 0.2 um       18.7 to 19.4 fF       2.02 mV
 14 um, 0.26 um      15.1 to 15.9 fF       2.15 mV
 10 um, 0.26 um      11.3 to 12.1 fF       2.46 mV
 =================== ===================== ==========================
 
-On the schematic the sigma grows by 10 to 34 % as the pair narrows.
-Scaled by the same ratios from the kept pair's 1.728 mV on the extraction,
-the narrower pairs would give about 1.90, 2.02 and 2.31 mV there, each over
-the plan's 1.8 mV, and even the 10 um pair would leave about 21 fF once the
-wiring is added. Both budgets
-together need the input wiring cut to a few fF in the layout and a pair
-that matches better for its area. The 20 um pair is kept, and the figure
-is listed as comparator_input_capacitance.
+Sample 8 of the 28 um pair stopped with 'timestep too small' at vcm, so
+its sigma is over the other nineteen. On the schematic the sigma grows by
+10 to 34 % as the pair narrows. Scaled by the same ratios from the kept
+pair's 1.728 mV on the extraction, the narrower pairs would give about
+1.90, 2.02 and 2.31 mV there, each over the plan's 1.8 mV, and even the
+10 um pair would leave about 21 fF once the wiring is added. The 24 um pair
+would give about 1.59 mV, inside the target, for 3.7 fF more on each input,
+which adds to the top-plate gain error that already takes inputs 1 and 254
+to the 1 LSB limit of dc_inputs. Both budgets together need the input
+wiring cut to a few fF in the layout and a pair that matches better for
+its area. The 20 um pair is kept, and the figures are listed as
+comparator_input_capacitance and offset_sigma_run.
 
 2. Logic
 ========

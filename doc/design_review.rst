@@ -387,7 +387,9 @@ schematic unless the extraction is named.
        operating point (design notes, section 1.11); bench offset, which
        searches as bench trim does, gives 1.728 mV over twenty samples
        (make offset-sigma, doc/offset_sigma.rst), under the plan's 1.8 mV
-       and over the 1.6 mV target. Listed as offset_sigma_run.
+       and over the 1.6 mV target. Wider pairs of 24 and 28 um on the
+       schematic lower it by 8 and 13 % for 3.7 and 7.4 fF more input
+       (design notes, section 1.13). Listed as offset_sigma_run.
    * - F14
      - An off unit leaves its switch's junction in series, so the centre
        step is 1.4 times the mean.
