@@ -63,8 +63,8 @@ proc rig::open {} {
     #   ff_hot: 1 ns (with KLU) stalled at -40 C sample 3 in the half-step
     #   search for over 15 minutes of CPU, its time steps collapsed and
     #   ngspice grew to 1.4 GB. 300 ps passed that run but stalled at 27 C
-    #   sample 7, again near the end of the half-step searches, and 29 of
-    #   the corner's 30 runs took 125 to 161 s.
+    #   sample 7, again near the end of the half-step searches; the other
+    #   29 runs of the corner took 125 to 161 s (signoff sim, three at once).
     #   KLU gave the trip points of the default solver to 0.1 uV for 7 %
     #   less CPU, but its operating point failed in bench adc, so it is not
     #   used.

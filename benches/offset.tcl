@@ -1,16 +1,11 @@
 # ------------------------------------------------------------------------------
 # offset.tcl   Untrimmed comparator offset and trim step
 # ------------------------------------------------------------------------------
-#
-# Design bench; make offset-sigma runs it on twenty mismatch samples at tt.
-# No row of the specification reads it.
-#
-# The trip points are searched as in bench trim: one continuous transient at
-# 50 MHz, settled input before each decision read, no vote noise and TEST
-# low, so the source differential is the differential at the pins. The
-# arrays are balanced between codes 15 and 16 (31 - c units on the inp side,
-# c on the inn side), so the untrimmed offset is the mean of the trip points
-# at those two codes.
+
+# Single decisions from a fresh operating point read one sample 18 mV off,
+# so the trip points are searched in one running transient as in bench
+# trim. The arrays balance between codes 15 and 16 (31 - c units on the inp
+# side, c on the inn side), so the untrimmed offset is their mean.
 
 source [file join [file dirname [file normalize [info script]]] comparator_rig.tcl]
 

@@ -202,8 +202,11 @@ turn-on, which was not measured apart. Reaching 0.1 LSB would take the
 switch well under 129 ohm and the plate past 52 fF, against its 30 plus or
 minus 9 fF. Each extra micron adds about 0.5 fF of plate, and
 with it a gain error that widens the full-scale codes at tt and ff_hot by
-more than the injection it saves (section 1.8). The 10 um inner device is
-kept, and the figure is listed as sampling_settling with these attempts.
+more than the injection it saves (section 1.8). The review of the changed
+plan (row T4) took 0.14 LSB for the differential figure, which the 19 um
+device meets and a 14 um device would about reach, but at 2 to 5 fF more
+plate. The 10 um inner device is kept, and the figure is listed against
+the plan's 0.1 LSB as sampling_settling with these attempts.
 
 1.13 Input pair against input capacitance and offset
 ----------------------------------------------------
