@@ -9,7 +9,7 @@ YOSYS   ?= yosys
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 
-.PHONY: all logic layout rules generated test test-steps test-tcl test-logic test-tester convert signoff pending adc-sweep crossings offset-sigma clean
+.PHONY: all logic layout rules generated test test-steps test-tcl test-logic test-tester convert signoff pending adc-sweep crossings offset-sigma clean model test-model model-sweep
 
 all: logic
 
@@ -58,6 +58,50 @@ rules: layout
 	$(PYTHON) tests/rules/test_measure_rules.py
 
 # ==============================================================================
+# Real-number model
+# ==============================================================================
+
+# Built once under each simulator; bench model and its tests run the builds
+VERILATOR     ?= verilator
+IVERILOG      ?= iverilog
+MODEL_SOURCES := model/model_bench.sv model/gyrtrimsar_model.sv rtl/sar_logic.sv \
+                 model/sg13g2_lgcp_1.v build/model/kit_cells.v
+
+model: build/model/model.vvp build/model/verilator/model_bench
+
+build/model/kit_cells.v: scripts/model_cells.tcl
+	$(YOSYS) -q -c scripts/model_cells.tcl
+
+build/model/model.vvp: $(MODEL_SOURCES)
+	$(IVERILOG) -g2012 -o $@ $(MODEL_SOURCES)
+
+# The model's decision delay is computed at run time, hence ZERODLY
+build/model/verilator/model_bench: $(MODEL_SOURCES)
+	$(VERILATOR) --binary --timing --build-jobs 2 -Wno-fatal -Wno-lint -Wno-style -Wno-ZERODLY \
+		--top-module model_bench -Mdir build/model/verilator -o model_bench $(MODEL_SOURCES) > build/model/verilator.log
+
+test-model: model
+	$(TCLSH) tests/model/run_tests.tcl
+
+# Records too long for CI, on the model; results in doc/model_sweep.rst
+model-sweep: model layout
+	$(TCLSH) scripts/model_sweep.tcl
+
+# ==============================================================================
+# SAR logic flow
+# ==============================================================================
+
+.PHONY: flow flow-bench
+
+# Stock OpenROAD flow of rtl/sar_logic.sv into build/flow, slow and fast Liberty
+flow:
+	$(TCLSH) flow/flow.tcl build/flow
+
+# The flow, then the slack, borrow, violation and area figures of bench flow
+flow-bench:
+	$(TCLSH) benches/flow.tcl
+
+# ==============================================================================
 # Tests
 # ==============================================================================
 
@@ -82,7 +126,7 @@ pending:
 
 # Both configurations run at once, because the comparator's single-threaded
 # DRC would otherwise leave cores idle. Each log is printed whole at the end.
-signoff: logic layout build/generated/cdac.spice pending
+signoff: logic layout model build/generated/cdac.spice pending
 	@mkdir -p build/logs; status=0; pids=""; \
 	for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
@@ -97,10 +141,10 @@ signoff: logic layout build/generated/cdac.spice pending
 	exit $$status
 
 # The trim cases and sign-off share the cores; the tests before them are short.
-test-steps: generated test-tcl test-logic rules
+test-steps: generated test-tcl test-logic test-model rules
 	@$(MAKE) --no-print-directory -j 2 test-tester signoff
 
-# Recorded sweep of bench adc over twelve other inputs and five mismatch
+# Recorded sweep of bench adc over twelve other inputs and ten mismatch
 # samples, outside CI; results in doc/adc_sweep.rst
 adc-sweep: logic layout
 	$(TCLSH) tests/adc_sweep.tcl

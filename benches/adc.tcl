@@ -24,6 +24,12 @@ namespace eval adc {
     variable running 0
     variable now 0.0
 
+    # Largest time step of every transient (see adc::open)
+    variable step_limit 1e-9
+
+    # Supply ramp of each power-up
+    variable ramp 10e-9
+
     # Inputs as positions in LSB above -1 V, so k + 0.5 is the centre of
     # code k. ADC_INPUTS replaces the table for the sweep outside CI.
     variable positions {1.5 254.5 36.5 219.5 91.5 164.5 127.5 128.5}
@@ -57,22 +63,47 @@ proc adc::open {} {
     # The search once ran at reltol 1e-3, and a mismatch sample at tt then
     # stopped with 'timestep too small' (at xbclk.net1, and at vinn in an
     # earlier run), so the whole session runs at 1e-4.
+    # Solver and step limit, bench adc at tt, one signoff sim run each, CPU
+    # of the bench beside other runs on the machine:
+    #   default solver, 1 ns limit: codes 0 255 35 219 91 164 127 128,
+    #   74.517 uW, 1632 s; 25982 time points accepted and 9480 rejected,
+    #   3.9 iterations a point
+    #   KLU, 1 ns: the same codes, 74.517 uW, charges within 0.01 %, 1472 s
+    #   default solver, 2 ns: the first 24 clocks at the rate of 1 ns, then
+    #   stopped; the edges set the step, not the limit
+    #   KLU, 1 ns, search from the power-up below: the same codes,
+    #   74.515 uW, 1448 s
+    #   trtol 14 in place of 7, power-up: the same codes, 74.795 uW (DVDD
+    #   charge 1.3 % up), 1381 s, 20058 points accepted; not kept, because
+    #   it moves the power and still misses 720 s by far
+    # The first three runs started the search from an operating point. KLU
+    # then stopped at ss_cold with 'timestep too small' at vref during the
+    # conversions (643 ns), where the default solver ran through (codes 0
+    # 254 36 219 91 164 127 128, 57.08 uW, 1872 s), so the default solver
+    # stays.
     puts $channel ".options method=gear reltol=1e-4 rshunt=1e12"
     puts $channel ".end"
     close $channel
     set session [session::open $deck [file join $folder adc_session.log]]
-    session::send $session "save v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(done)"
+
+    # Figures only
+    # The supply currents are saved from the start, because at tt the
+    # conversions continue the search's transient.
+    session::send $session "save v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(done) i(vavdd) i(vdvdd) i(vvref) i(vvcm)"
 }
 
+# Supplies, references and control pins as constants, between transients
 proc adc::conditions {temperature avdd dvdd_level} {
     variable session
     variable dvdd
     set dvdd $dvdd_level
     session::send $session "option temp=$temperature"
-    session::send $session "alter vavdd dc=$avdd"
-    session::send $session "alter vdvdd dc=$dvdd_level"
-    session::send $session "alter vbench dc=$dvdd_level"
-    session::send $session "alter vstart dc=$dvdd_level"
+    pin vavdd $avdd
+    pin vdvdd $dvdd_level
+    pin vbench $dvdd_level
+    pin vstart $dvdd_level
+    pin vvref [need SIGNOFF_VREF]
+    pin vvcm [need SIGNOFF_VCM]
     session::send $session "alter vclk pulse = \[ 0 $dvdd_level 10n 100p 100p 9.9n 20n \]"
     session::send $session "alter @vreset\[pwl\] = \[ 0 $dvdd_level 25n $dvdd_level 25.1n 0 \]"
     levels
@@ -90,12 +121,17 @@ proc adc::levels {} {
 
 # A pin moves by a 100 ps ramp that starts 0.1 ns after the present time
 # point of a running transient, because an altered dc value would be an
-# ideal step. Between transients it is a constant.
+# ideal step. Between transients it is a constant. A pin that keeps its
+# level is left alone while running, so that a second call at the same
+# time point can't cut short the ramp of the first.
 proc adc::pin {source value} {
     variable session
     variable level
     variable running
     variable now
+    if {$running && [info exists level($source)] && $level($source) == $value} {
+        return
+    }
     if {$running && [info exists level($source)]} {
         set begin [expr {$now + 0.1e-9}]
         set points [list 0 $level($source) [format %.6e $begin] $level($source) [format %.6e [expr {$begin + 0.1e-9}]] $value]
@@ -115,6 +151,26 @@ proc adc::hold_pins {} {
     }
 }
 
+# Power-up from zero with uic, so that no operating point is needed
+# Every supply, reference and pin rises with the supplies over the ramp,
+# RESET is held until 25 ns and the first frame is thrown away. The inputs
+# are set by the caller when it gives none.
+proc adc::power_up {{vinp ""} {vinn ""}} {
+    variable session
+    variable level
+    variable ramp
+    variable dvdd
+    set up [format %.4e $ramp]
+    foreach source [array names level] {
+        session::send $session "alter @$source\[pwl\] = \[ 0 0 $up $level($source) \]"
+    }
+    session::send $session "alter @vreset\[pwl\] = \[ 0 0 $up $dvdd 25n $dvdd 25.1n 0 \]"
+    if {$vinp ne ""} {
+        session::send $session "alter @vinp\[pwl\] = \[ 0 0 $up $vinp \]"
+        session::send $session "alter @vinn\[pwl\] = \[ 0 0 $up $vinn \]"
+    }
+}
+
 proc adc::code_now {} {
     variable session
     variable dvdd
@@ -123,6 +179,16 @@ proc adc::code_now {} {
         lappend levels [session::last $session "v(code$bit)"]
     }
     return [measure::code_of $levels [expr {0.5 * $dvdd}]]
+}
+
+# End of the search's transient: the search, then at tt the first frame
+# after it and the eight frames of the conversions
+proc adc::stop_time {} {
+    variable limit_clocks
+    variable period
+    variable frame
+    variable positions
+    return [expr {$limit_clocks * $period + ([llength $positions] + 1) * $frame + 40e-9}]
 }
 
 # Run clock by clock until DONE is high in the middle of a clock.
@@ -135,6 +201,7 @@ proc adc::next_done {} {
     variable limit_clocks
     variable done_times
     variable dvdd
+    variable step_limit
     for {set count 0} {$count < 16} {incr count} {
         incr clock_index
         if {$clock_index > $limit_clocks} {
@@ -143,7 +210,8 @@ proc adc::next_done {} {
         set at [expr {$first_clock + ($clock_index - 1) * $period + 0.5 * $period}]
         session::send $session "stop when time = [format %.5e $at]"
         if {$clock_index == 1} {
-            session::send $session "tran 1n [format %.5e [expr {$limit_clocks * $period}]]"
+            power_up [expr {$::env(SIGNOFF_VCM) + 0.5}] [expr {$::env(SIGNOFF_VCM) - 0.5}]
+            session::send $session "tran 1n [format %.5e [stop_time]] 0 [format %.4e $step_limit] uic"
             set adc::running 1
         } else {
             session::send $session "resume"
@@ -194,31 +262,68 @@ proc adc::cpu_seconds {} {
 set folder [adc::need SIGNOFF_DIR]
 adc::open
 
+# ==============================================================================
 # Trim search in test mode at 27 C and 1.2 V
+# ==============================================================================
+
 adc::conditions 27 1.2 1.2
 set runfile [file join $folder trim_run.txt]
 set adc::test 1
 adc::levels
 tester::trim adc::device $runfile
 set adc::code [tester::read_run $runfile]
-set search_done [lindex $adc::done_times 0]
-session::send $adc::session "delete all"
-session::send $adc::session "destroy all"
-adc::hold_pins
 
+# ==============================================================================
 # Conversions at the run's temperature and supply
-# The frame after reset is thrown away, because the comparator's first
-# decision after the operating point trips a few mV off. The first input is
-# on from the start and sampled in the second frame; every later input
-# changes 2 ns before the frame that samples it. Each code is read while
-# DONE is high after its frame.
+# ==============================================================================
+
+# No transient of this bench starts from an operating point, because one
+# of the bistable logic and latches failed with a mismatch sample ('Transient
+# op failed, timestep too small', after gmin and source stepping). Each
+# powers up from zero with uic instead. At tt the run's temperature and
+# supplies are the search's, so the conversions continue the search's
+# transient: the tester has already brought TEST low with the code held,
+# the frame in which TEST fell is thrown away and the next eight convert.
+# option temp acts from the next analysis on, so at any other corner the
+# conversions are a second power-up at the run's temperature and supplies,
+# with the code on the trim pins and the sample's mismatch kept within the
+# session.
+# Every input after the first changes 2 ns before the frame that samples
+# it. Each code is read while DONE is high after its frame.
 # At reltol=1e-3 with the 1 ns step limit, the floating top plates lose
 # charge over a frame and codes came out up to 3 LSB off (adc at tt), which
 # is one more reason that the conversions run at 1e-4.
-set adc::test 0
-adc::conditions [adc::need SIGNOFF_TEMP] [adc::need SIGNOFF_VDD] [adc::need SIGNOFF_DVDD]
+set temperature [adc::need SIGNOFF_TEMP]
+set vdd [adc::need SIGNOFF_VDD]
+set dvdd [adc::need SIGNOFF_DVDD]
 set vcm [adc::need SIGNOFF_VCM]
-set start_1 $search_done
+set continued [expr {$temperature == 27 && $vdd == 1.2 && $dvdd == 1.2}]
+
+if {$continued} {
+    set start_1 [expr {[lindex $adc::done_times end] + $adc::frame}]
+    set first_at [expr {$adc::now + 0.1e-9}]
+    set up [format %.4e $adc::ramp]
+    set pointsp [list 0 0 $up [expr {$vcm + 0.5}] [format %.5e $first_at] [expr {$vcm + 0.5}]]
+    set pointsn [list 0 0 $up [expr {$vcm - 0.5}] [format %.5e $first_at] [expr {$vcm - 0.5}]]
+    set first_to [expr {$first_at + 0.2e-9}]
+} else {
+    session::send $adc::session "delete all"
+    session::send $adc::session "destroy all"
+    adc::hold_pins
+    set adc::test 0
+    set adc::dvdd $dvdd
+    session::send $adc::session "option temp=$temperature"
+    foreach {source value} [list vavdd $vdd vdvdd $dvdd vbench $dvdd vstart $dvdd] {
+        set adc::level($source) $value
+    }
+    adc::levels
+    session::send $adc::session "alter vclk pulse = \[ 0 $dvdd 10n 100p 100p 9.9n 20n \]"
+    set start_1 [lindex $adc::done_times 0]
+    set pointsp [list 0 0]
+    set pointsn [list 0 0]
+    set first_to $adc::ramp
+}
+
 set index 0
 set ideals {}
 foreach position $adc::positions {
@@ -226,11 +331,11 @@ foreach position $adc::positions {
     set vid [expr {-1.0 + $position * $adc::lsb}]
     set vp [expr {$vcm + 0.5 * $vid}]
     set vn [expr {$vcm - 0.5 * $vid}]
-    set change [expr {$start_1 + $index * $adc::frame - 2e-9}]
     if {$index == 0} {
-        set pointsp [list 0 $vp]
-        set pointsn [list 0 $vn]
+        lappend pointsp [format %.5e $first_to] $vp
+        lappend pointsn [format %.5e $first_to] $vn
     } else {
+        set change [expr {$start_1 + $index * $adc::frame - 2e-9}]
         lappend pointsp [format %.5e $change] $previous_p [format %.5e [expr {$change + 0.2e-9}]] $vp
         lappend pointsn [format %.5e $change] $previous_n [format %.5e [expr {$change + 0.2e-9}]] $vn
     }
@@ -244,8 +349,13 @@ set count [llength $adc::positions]
 set window_from $start_1
 set window_to [expr {$start_1 + $count * $adc::frame}]
 set stop [expr {$window_to + 20e-9}]
-session::send $adc::session "save v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(done) i(vavdd) i(vdvdd) i(vvref) i(vvcm)"
-session::send $adc::session "tran 1n [format %.5e $stop]"
+if {$continued} {
+    session::send $adc::session "stop when time = [format %.5e $stop]"
+    session::send $adc::session "resume"
+} else {
+    adc::power_up
+    session::send $adc::session "tran 1n [format %.5e $stop] 0 [format %.4e $adc::step_limit] uic"
+}
 
 set codes {}
 set dones 0
@@ -282,24 +392,66 @@ if {$dones != $count || $rises != $count} {
 set pins {}
 # ngspice gives a source's current flowing into its + node, so a drawn
 # charge is the negative integral. AVDD, DVDD and VREF must draw.
-foreach {source volts draws} [list vavdd [adc::need SIGNOFF_VDD] 1 vdvdd [adc::need SIGNOFF_DVDD] 1 vvref [adc::need SIGNOFF_VREF] 1 vvcm $vcm 0] {
+foreach {source volts draws} [list vavdd $vdd 1 vdvdd $dvdd 1 vvref [adc::need SIGNOFF_VREF] 1 vvcm $vcm 0] {
     set charge [session::measure $adc::session q_$source "integ i($source) from=[format %.5e $window_from] to=[format %.5e $window_to]"]
     lappend pins [list $volts [expr {-$charge}] $draws]
     set charges($source) [expr {-$charge}]
 }
 set power [measure::power_uw $pins [expr {$window_to - $window_from}]]
+
+# Time points of the session, for the record
+set statistics {}
+foreach line [session::send $adc::session "rusage tranpoints accept rejected traniter"] {
+    if {[regexp {^\s*(.+?)\s*=\s*(\S+)\s*$} $line -> name value]} {
+        lappend statistics "$name $value"
+    }
+}
 session::close $adc::session
+
+# ==============================================================================
+# Model on the same inputs
+# ==============================================================================
+
+# The model takes this corner's and sample's parameters from block runs of
+# its own, as bench model does, and makes its own trim search at 27 C and
+# 1.2 V before converting the eight inputs.
+source [file join $::root benches model_blocks.tcl]
+set sample [expr {$env(SIGNOFF_SEED) eq "" ? 1 : $env(SIGNOFF_SEED)}]
+set model_seed [expr {1000 * $sample + 6}]
+set model_params [dict get [blocks::model_params $folder 0 $model_seed] params]
+set model_inputs {}
+foreach position $adc::positions {
+    lappend model_inputs [expr {-1.0 + $position * $adc::lsb}]
+}
+set model_run [model::dc_codes $model_params $model_inputs $vcm $folder "" verilator $model_seed]
+set model_codes [dict get $model_run codes]
+if {[llength $model_codes] != [llength $codes]} {
+    error "adc: the model gave [llength $model_codes] codes for [llength $codes] inputs"
+}
+set model_diff 0
+foreach code $codes model_code $model_codes {
+    set model_diff [expr {max($model_diff, abs($code - $model_code))}]
+}
 set cpu [adc::cpu_seconds]
 
+# ==============================================================================
 # Report
-puts "* input (LSB)  ideal  code  error"
-foreach position $adc::positions ideal $ideals code $codes {
-    puts [format "*    %7.2f   %4d  %4d  %+d" $position $ideal $code [expr {$code - $ideal}]]
+# ==============================================================================
+
+puts "* input (LSB)  ideal  code  error  model"
+foreach position $adc::positions ideal $ideals code $codes model_code $model_codes {
+    puts [format "*    %7.2f   %4d  %4d  %+d     %4d" $position $ideal $code [expr {$code - $ideal}] $model_code]
 }
+puts "* conversions [expr {$continued ? {continue the search's transient} : {power up from zero with uic}}]"
+puts "* session: [join $statistics {, }]"
 puts [format "trim_code = %d" $adc::code]
 puts [format "done_pulses = %d" $rises]
 puts [format "code_error_lsb = %d" [measure::code_error $codes $ideals]]
 puts [format "power_uw = %.3f" $power]
+puts "* the model ran with parameters from block runs at this corner and sample (model.params)"
+puts [format "model_trim_code = %d" [dict get $model_run trim_code]]
+puts [format "model_late_decisions = %d" [dict get $model_run late]]
+puts [format "model_code_diff = %d" $model_diff]
 foreach source {vavdd vdvdd vvref vvcm} {
     puts [format "charge_%s_pc = %.4f" [string range $source 1 end] [expr {1e12 * $charges($source)}]]
 }

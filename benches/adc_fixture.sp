@@ -7,12 +7,14 @@
 *-------------------------------------------------------------------------------
 * Supplies and references
 *-------------------------------------------------------------------------------
-vavdd    avdd     0        dc {vdd}
-vdvdd    dvdd     0        dc {dvdd}
-vbench   vbench   0        dc {dvdd}
-vvref    vref_a   0        dc {vref}
+* Piecewise-linear, so that each transient of the bench can ramp them up
+* from zero
+vavdd    avdd     0        pwl(0 {vdd})
+vdvdd    dvdd     0        pwl(0 {dvdd})
+vbench   vbench   0        pwl(0 {dvdd})
+vvref    vref_a   0        pwl(0 {vref})
 rvref    vref_a   vref     {rref}
-vvcm     vcm_a    0        dc {vcm}
+vvcm     vcm_a    0        pwl(0 {vcm})
 rvcm     vcm_a    vcm      {rref}
 
 * Route and pin of each reference, about 1 mm of wide metal (estimate).
@@ -45,7 +47,7 @@ cpinn    vinn     0        100f
 * clk rises at 10 ns and every 20 ns after; reset falls at 25 ns
 vclk     clk_a    0        pulse(0 {dvdd} 10n 100p 100p 9.9n 20n)
 vreset   reset_a  0        pwl(0 {dvdd} 25n {dvdd} 25.1n 0)
-vstart   start_a  0        dc {dvdd}
+vstart   start_a  0        pwl(0 {dvdd})
 * The bench moves test and trim by 100 ps ramps while a transient runs.
 vtest    test_a   0        pwl(0 0)
 vtrim4   trim4_a  0        pwl(0 {dvdd})

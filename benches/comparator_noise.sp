@@ -5,16 +5,16 @@
 * ==============================================================================
 
 * The latch has no steady operating point, so the estimate comes from a
-* replica of the bias, tail and input pair (sizes as in comparator.spice)
-* with the integrating nodes held at 0.3 V, midway through integration.
-* The loads are noiseless so that only the devices are counted.
+* replica of the bias, tail and input pair with the integrating nodes held at
+* 0.3 V, midway through integration. The loads are noiseless so that only the
+* devices are counted.
+* The replica's device lines are copied from cells/comparator.spice by
+* instance name when the deck is written, never typed here, so the estimate
+* follows every resize of the cell. vss becomes ground, and the tail switch's
+* gate (clkd) is held low, so the switch conducts as while integrating.
+* replica: xmbias xrbias xmcs xmsw xminp xminn
+* nets: vss=0 clkd=0
 .param vint = 0.3
-
-xmbias  pbias  pbias  avdd  avdd sg13_lv_pmos w=2u  l=1u    ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u
-xrbias  pbias  0      0          rppd         w=0.5u l=400u
-xmcs    com    pbias  avdd  avdd sg13_lv_pmos w=32u l=1u    ng=16 as=7.28p ad=6.08p ps=47.28u pd=38.08u
-xminp   intp   inp    com   com  sg13_lv_pmos w=20u l=0.26u ng=4 as=5.3p  ad=3.8p  ps=32.12u pd=21.52u
-xminn   intn   inn    com   com  sg13_lv_pmos w=20u l=0.26u ng=4 as=5.3p  ad=3.8p  ps=32.12u pd=21.52u
 vholdp  holdp  0      {vint}
 vholdn  holdn  0      {vint}
 rloadp  intp   holdp  1k noisy=0

@@ -374,9 +374,11 @@ proc rig::device {command args} {
 # Noise estimate
 # ==============================================================================
 
-# Deck of the noise estimate, with the front-end replica of
-# comparator_noise.sp or another front end in its place
-proc rig::noise_deck {deck header netlist {front_end ""}} {
+# Deck of the noise estimate. The front-end replica is copied from the cell
+# (cells/comparator.spice, or the cell file given) by the instance names on
+# the deck's replica line, with its nets renamed as its nets line says;
+# front_end replaces it with other lines.
+proc rig::noise_deck {deck header netlist {front_end ""} {cell ""}} {
     set source [::open [file join $::root benches comparator_noise.sp]]
     set lines [split [read $source] "\n"]
     ::close $source
@@ -384,9 +386,61 @@ proc rig::noise_deck {deck header netlist {front_end ""}} {
     if {$estimate < 2} {
         error "rig: comparator_noise.sp has no Estimate section"
     }
+    set section [lrange $lines 1 [expr {$estimate - 2}]]
+
+    # replica from the cell
     if {$front_end eq ""} {
-        set front_end [join [lrange $lines 1 [expr {$estimate - 2}]] "\n"]
+        set names [lsearch -inline -regexp $section {^\* replica:}]
+        set nets [lsearch -inline -regexp $section {^\* nets:}]
+        if {$names eq "" || $nets eq ""} {
+            error "rig: comparator_noise.sp has no replica or nets line"
+        }
+        set names [lrange [regexp -all -inline {\S+} $names] 2 end]
+        set renames {}
+        foreach pair [lrange [regexp -all -inline {\S+} $nets] 2 end] {
+            if {![regexp {^([^=]+)=([^=]+)$} $pair -> from to]} {
+                error "rig: net rename '$pair' in comparator_noise.sp is not FROM=TO"
+            }
+            dict set renames [string tolower $from] $to
+        }
+        if {$cell eq ""} {
+            set cell [file join $::root cells comparator.spice]
+        }
+        set channel [::open $cell]
+        set text [read $channel]
+        ::close $channel
+
+        # instance lines, continuations joined, inline comments dropped
+        set devices [dict create]
+        foreach line [split [regsub -all {\n\+} $text " "] "\n"] {
+            set line [string trim [regsub {\$.*$} $line ""]]
+            set fields [regexp -all -inline {\S+} $line]
+            if {[llength $fields] > 0 && [string match {[a-zA-Z]*} [lindex $fields 0]]} {
+                set name [string tolower [lindex $fields 0]]
+                if {[dict exists $devices $name]} {
+                    error "rig: instance $name appears twice in $cell"
+                }
+                dict set devices $name $fields
+            }
+        }
+        set replica {}
+        foreach name $names {
+            if {![dict exists $devices $name]} {
+                error "rig: replica device $name is not in $cell"
+            }
+            set fields [dict get $devices $name]
+            set renamed [lindex $fields 0]
+            foreach field [lrange $fields 1 end] {
+                if {[string first = $field] < 0 && [dict exists $renames [string tolower $field]]} {
+                    set field [dict get $renames [string tolower $field]]
+                }
+                lappend renamed $field
+            }
+            lappend replica [join $renamed "  "]
+        }
+        set front_end [join [concat $replica $section] "\n"]
     }
+
     set channel [::open $deck w]
     puts $channel "* comparator noise estimate"
     puts $channel ".include $header"

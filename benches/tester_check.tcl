@@ -24,14 +24,54 @@ rig::conditions 27 1.2 1.2
 # Trip points with the test short open
 # ==============================================================================
 
-set trips(16) [rig::trip 16 0 -10.0 10.0]
-set trips(0) [rig::trip 0 0 [expr {$trips(16) - 120.0}] [expr {$trips(16) - 20.0}]]
-set guess [expr {($trips(16) - $trips(0)) / 16.0}]
-foreach code {31 15 17 18 19 20} {
-    set expected [expr {$trips(16) + ($code - 16) * $guess}]
-    set trips($code) [rig::trip $code 0 [expr {$expected - 2.5}] [expr {$expected + 2.5}]]
+# Every trip point is kept by code, because each case reads its held code
+# and both neighbours under the same conditions.
+# A trip point after the first is bracketed around the nearest code already
+# measured, one mean step a code, 0.8 mV either side for a neighbour and
+# 0.3 mV more a code further, up to 2.5 mV. The local step runs from 0.7
+# to 1.4 times the mean near code 16 and within 6 % of it elsewhere at tt.
+# A bracket that misses costs one wider search, not a figure.
+set trips [dict create]
+# mean step at 27 C on the extraction, until the trip points give their own
+set guess 1.6
+
+proc mean_step {} {
+    global trips guess
+    set codes [lsort -integer [dict keys $trips]]
+    set low [lindex $codes 0]
+    set high [lindex $codes end]
+    if {[llength $codes] < 2 || $high - $low < 4} {
+        return $guess
+    }
+    return [expr {([dict get $trips $high] - [dict get $trips $low]) / double($high - $low)}]
 }
-set step [expr {($trips(31) - $trips(0)) / 31.0}]
+
+proc trip_at {code} {
+    global trips
+    if {[dict exists $trips $code]} {
+        return [dict get $trips $code]
+    }
+    if {[dict size $trips] == 0} {
+        set expected 0.0
+        set width 10.0
+    } else {
+        set anchor ""
+        dict for {known trip} $trips {
+            if {$anchor eq "" || abs($known - $code) < abs($anchor - $code)} {
+                set anchor $known
+            }
+        }
+        set distance [expr {abs($code - $anchor)}]
+        set expected [expr {[dict get $trips $anchor] + ($code - $anchor) * [mean_step]}]
+        set width [expr {min(2.5, 0.8 + 0.3 * ($distance - 1))}]
+    }
+    dict set trips $code [rig::trip $code 0 [expr {$expected - $width}] [expr {$expected + $width}]]
+    return [dict get $trips $code]
+}
+
+foreach code {16 18 19} {
+    trip_at $code
+}
 
 # Known offset at the pins
 # The source drives through 20 ohm so that the closed short barely loads it.
@@ -45,6 +85,7 @@ proc apply {vid_mv} {
     session::send $rig::session "op"
     set pins [expr {1e3 * [session::value $rig::session "v(inp)-v(inn)"]}]
     session::send $rig::session "destroy all"
+    set ::source_to_pins [expr {$pins / $vid_mv}]
     return $pins
 }
 
@@ -61,18 +102,33 @@ proc search {vid_mv} {
     return [list $code $pins]
 }
 
+# The held code passes when its trip point lies nearer the offset at the
+# pins than that of either neighbour. The trip point sits where the
+# comparator's own offset and the input cancel.
+proc judge {name code pins} {
+    set near [dict create]
+    set shown {}
+    foreach neighbour [list $code [expr {$code - 1}] [expr {$code + 1}]] {
+        if {$neighbour >= 0 && $neighbour <= 31} {
+            dict set near $neighbour [trip_at $neighbour]
+        }
+    }
+    foreach neighbour [lsort -integer [dict keys $near]] {
+        lappend shown [format "%d at %.3f" $neighbour [dict get $near $neighbour]]
+    }
+    set nearest [measure::nearest_code $pins $near]
+    report $name [expr {$nearest == $code}] \
+        [format "pins %.3f mV gave code %d, nearest is %d; trip points (mV) %s" \
+            $pins $code $nearest [join $shown ", "]]
+}
+
 # ==============================================================================
 # Offsets of both signs
 # ==============================================================================
 
-# The trip point sits where the comparator's own offset and the input cancel,
-# so the code held must bring the trip point within half a step of the input.
 foreach vid {-15.3 -4.2 6.7 19.1} {
     lassign [search $vid] code pins
-    set expected [expr {$trips(16) + ($code - 16) * $step}]
-    set residual [expr {[rig::trip $code 0 [expr {$expected - 2.5}] [expr {$expected + 2.5}]] - $pins}]
-    report "offset $vid mV" [expr {abs($residual) <= 0.5 * abs($step)}] \
-        [format "code %d leaves %.3f mV, half a step is %.3f mV" $code $residual [expr {0.5 * abs($step)}]]
+    judge "offset $vid mV" $code $pins
 }
 
 # ==============================================================================
@@ -82,28 +138,27 @@ foreach vid {-15.3 -4.2 6.7 19.1} {
 # The search keeps code 19 while the offset lies above the test-mode trip
 # point of code 19, which the half-step unit should put on the midpoint of
 # the trip points of codes 18 and 19. The case prints where it really lies.
-set boundary [expr {0.5 * ($trips(18) + $trips(19))}]
+set boundary [expr {0.5 * ([dict get $trips 18] + [dict get $trips 19])}]
+set local [expr {[dict get $trips 19] - [dict get $trips 18]}]
 set rig::test 0
 set transfer [rig::measure_transfer]
-set expected [expr {($trips(19) - 0.5 * $step) / $transfer}]
-set test_trip [expr {$transfer * [rig::trip 19 1 [expr {$expected - 2.5}] [expr {$expected + 2.5}]]}]
+set expected [expr {([dict get $trips 19] - 0.5 * $local) / $transfer}]
+set test_trip [expr {$transfer * [rig::trip 19 1 [expr {$expected - 1.5}] [expr {$expected + 1.5}]]}]
 rig::finish
 puts [format "* code 19 with TEST high trips at %.3f mV, %+.3f mV from the boundary at %.3f mV" \
     $test_trip [expr {$test_trip - $boundary}] $boundary]
 
-foreach {side expected} {-0.1 18 0.1 19} {
+# The drive is scaled by the source-to-pins ratio of the case before, which
+# the 20 ohm source and the closed short make linear
+foreach side {-0.1 0.1} {
     set target [expr {$boundary + $side}]
-    set pins [apply $target]
-    # trim the drive so that the pins carry the target
-    set drive [expr {$target * $target / $pins}]
-    lassign [search $drive] code pins
-    report "boundary $side mV" [expr {$code == $expected}] \
-        [format "pins %.3f mV against boundary %.3f mV gave code %d, nearest is %d; the test-mode boundary is %.3f mV" \
-            $pins $boundary $code $expected $test_trip]
+    lassign [search [expr {$target / $source_to_pins}]] code pins
+    judge "boundary $side mV" $code $pins
 }
 rig::close
 
-puts [format "step_mv = %.4f" $step]
+# Mean step between the lowest and the highest code measured
+puts [format "step_mv = %.4f" [mean_step]]
 puts [format "cpu_s = %.1f" [rig::cpu_seconds]]
 puts [format "test_boundary_error_mv = %.4f" [expr {$test_trip - $boundary}]]
 puts [format "cases_passed = %d" $passed]

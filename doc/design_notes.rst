@@ -255,6 +255,31 @@ is released synchronously and the first frame starts one clock later, so the
 first DONE comes 11 to 12 clocks after the reset edge. The bench limit was
 raised to 16 clocks a frame, which is the frame length plus the release.
 
+2.2 Clock tree balanced against the comparator clock
+----------------------------------------------------
+
+The first routed run of the flow put seven delay buffers, about 0.8 ns,
+ahead of the gate that makes cmp_clk and two ahead of the register tree,
+because the tree builder balanced insertion delay over every sink. Those
+buffers delay the comparator's clock and no path needs them.
+``-delay_buffer_derate 0`` did not stop it, and ``-no_insertion_delay`` in
+CTS_ARGS did.
+
+2.3 DAC controls at the slow corner
+-----------------------------------
+
+The bottom plates must move within 1.5 ns of the rising edge, and the MSB
+driver takes 0.60 ns of it at ss_cold (bench dac_settle, delay_ns, on the
+schematic), so en, dir and dirn get 0.9 ns in the SDC. At the slow Liberty
+corner the first flow missed it by 0.72 ns with the delay buffers, the port
+buffers and 0.2 ns of clock uncertainty, by 0.51 ns without the uncertainty
+and the output port buffers, by 0.08 ns without the delay buffers and by
+0.04 ns with an sg13g2_buf_16 root. An sg13g2_buf_8 root with a buf_8 and
+buf_16 tree and no output port buffers met it with 0.006 ns to spare
+(bench flow). The larger tree draws more clock power than the size-1
+netlist that bench adc simulates, and no row measures that difference
+(``signoff/pending``, routed_logic_power).
+
 3. Benches
 ==========
 
@@ -411,6 +436,21 @@ sample 7 stalled after 117 decisions, near the end of the half-step
 searches, and was stopped by signoff's 20 minute limit. The rig stays at
 100 ps.
 
+3.12 Trip search ending on its bracket's edge
+---------------------------------------------
+
+``measure::trip_search`` accepted a result once the decisions 1 mV beyond
+each end of its last bracket came out 0 and 1. When the trip point lay just
+outside the bracket, within that 1 mV, every decision of the bisection went
+one way and the search returned the bracket's edge, up to 1 mV from the trip
+point (found by bench model at ff_hot, section 5.2). Benches trim, offset and
+tester_check place narrow brackets around expected trip points and could
+meet the same case. The search now accepts only a bisection that saw both
+signs, and otherwise searches the strip out to the confirming decision,
+whose ends count as seen. Three known-answer cases in
+``tests/measure.test.tcl`` put the trip point 0.06 mV above, 0.07 mV below
+and 0.005 mV inside a bracket, and the old search failed the first two.
+
 4. Layout
 =========
 
@@ -442,7 +482,64 @@ Magic's extraction of the kit carries no n-well capacitance, so the com well
 of the input pair (178 um2 with 73 um of edge, about 31 fF at 1 V) is in no
 simulation. The schematic cannot carry an estimate either, because an ideal
 capacitor fails LVS. A schematic run with 20 fF on com took 0.09 ns longer at
-ss_cold (2.76 against 2.85 ns), so 31 fF is expected to cost about 0.14 ns
-against the 0.37 ns of margin on the extraction. It is listed in
-``signoff/pending``.
+ss_cold (2.76 against 2.85 ns), so 31 fF was expected to cost about 0.14 ns
+against the 0.37 ns of margin on the extraction.
 
+The estimate was then run on the extraction itself. A copy of the netlist
+that ``signoff extract`` writes, with 31 fF added from com to VSS, was given
+to bench decision through the cell's ``extracted`` key of a configuration
+made for that run alone (``signoff sim`` at ss_cold). The decision took
+5.756 ns against 5.633 ns without it (CI run of commit 2672e20, same
+comparator), so the well costs 0.123 ns and leaves 0.244 ns of margin on
+the 6 ns row. The committed configurations still simulate Magic's extraction
+without the well, which is why the item stays in ``signoff/pending``.
+
+5. Model
+========
+
+5.1 Noise deck copied by hand
+-----------------------------
+
+The noise deck of the comparator carried the first cut's 400 um reference
+resistor and 16x tail while its comment said that its sizes were the
+cell's, so every trim search saw 231.8 uV of vote noise where the cell's
+present front end gives 183.4 uV (tt, 27 C, 1.2 V, with the tail switch on).
+The deck now copies the bias, tail, tail switch and input pair from
+``cells/comparator.spice`` by instance name, and ``tests/noise.test.tcl``
+fails when a device differs or is missing.
+
+5.2 Trip search ending on its bracket's edge
+--------------------------------------------
+
+``measure::trip_search`` returned the edge of its bracket when the trip
+point lay just beyond it, within the 1 mV of the confirming decisions.
+In bench model at ff_hot, brackets placed from the 1.6 mV mean step gave the
+same 2.011 mV step in two samples, a strength k of 1.86 to 1.95 where about
+1.29 is right. Bench model now places its brackets from the measured centre
+step with 40 % of room and searches again, wider, when a result lands on an
+edge. The search itself was then mended so that it widens whenever the
+bisection saw only one sign (section 3.12).
+
+5.3 Decision memory in the decision-time fit
+--------------------------------------------
+
+Alternating overdrives of +0.5 and -0.5 mV gave decisions of the wrong sign,
+because each decision remembers the one before it (section 3.8). The model's
+decision time is fitted instead from the decisions that the trip searches
+flip, plus two at 8 mV either side.
+
+5.4 Trip resolution and the strength grid
+-----------------------------------------
+
+Trip points found to 0.1 mV put the centre step, and so k, on a grid of
+about 7 %. The block runs went back to 0.05 mV.
+
+5.5 Simulator differences
+-------------------------
+
+Icarus Verilog reads a carriage return written as a string escape as the
+letter r, and its case statement on a string fails. Verilator's ``$sscanf``
+returns -1 when a trailing string conversion is left unfilled, and its
+strings held in wide registers stop at 256 characters. The model's
+parameter reader splits its lines by character codes, so both simulators
+read the same file the same way.

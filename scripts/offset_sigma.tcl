@@ -3,12 +3,12 @@
 # offset_sigma.tcl   Untrimmed offset sigma of the comparator, twenty samples
 # ------------------------------------------------------------------------------
 #
-# Usage: tclsh scripts/offset_sigma.tcl ?-jN? ?--report?
+# Usage: tclsh scripts/offset_sigma.tcl ?-jN?
 # Runs design bench offset (benches/offset.tcl) at tt, 27 C and 1.2 V on
 # twenty mismatch samples, with the comparator simulated from its layout's
-# extraction, and writes doc/offset_sigma.rst. --report only reads the logs
-# that a run has left. A sample without every figure is a failed sample and
-# makes the script exit 1; no sample is left out of the sigma.
+# extraction, and writes doc/offset_sigma.rst. A sample without every
+# figure is a failed sample and makes the script exit 1; no sample is left
+# out of the sigma. A failed signoff sim fails the script as well.
 
 set root    [file dirname [file dirname [file normalize [info script]]]]
 set out     [file join $root build offset_sigma]
@@ -17,28 +17,42 @@ set samples 20
 set corner  tt
 set target  1.6
 set cores   2
-set run     1
 foreach argument $argv {
     switch -glob -- $argument {
-        -j[1-8]  { set cores [string range $argument 2 end] }
-        --report { set run 0 }
-        default  { puts stderr "usage: tclsh scripts/offset_sigma.tcl ?-jN? ?--report?"; exit 2 }
+        -j[1-3]  { set cores [string range $argument 2 end] }
+        default  { puts stderr "usage: tclsh scripts/offset_sigma.tcl ?-jN (N 1 to 3)?"; exit 2 }
     }
 }
 cd $root
-
-if {$run} {
-    set command [list signoff sim signoff/gyrtrimsar.toml offset --corner $corner \
-        --samples $samples -j $cores --out $out]
-    puts "offset_sigma: [join $command]"
-    catch {exec {*}$command >@stdout 2>@1}
-}
 
 proc read_text {path} {
     set channel [open $path]
     set text [read $channel]
     close $channel
     return $text
+}
+
+# The folder is emptied first, so the figures come from this run alone
+file delete -force $out
+set summary "$out.log"
+file delete $summary
+set command [list signoff sim signoff/gyrtrimsar.toml offset --corner $corner \
+    --samples $samples -j $cores --out $out]
+puts "offset_sigma: [join $command]"
+set sim_failure ""
+if {[catch {exec {*}$command |& tee $summary >@stdout}]} {
+    set sim_failure "exit status [lindex $::errorCode end]"
+    if {[file exists $summary]} {
+        set lines [lsearch -all -inline -regexp [split [read_text $summary] "\n"] {(?i)fail|error}]
+        if {[llength $lines]} {
+            set sim_failure "[string trim [lindex $lines end]] ([llength $lines] lines of failure in [file tail $summary])"
+        }
+    }
+}
+
+if {![file isdirectory [file join $out spec offset]]} {
+    puts "offset_sigma: signoff sim left no run of bench offset in $out: $sim_failure"
+    exit 1
 }
 
 # ==============================================================================
@@ -116,6 +130,9 @@ if {$count >= 2} {
 if {$failed} {
     puts $channel "$failed samples failed and are listed below; they are in no figure."
 }
+if {$sim_failure ne ""} {
+    puts $channel "signoff sim ended with a failure: $sim_failure"
+}
 puts $channel ""
 puts $channel ".. list-table::"
 puts $channel "   :header-rows: 1"
@@ -141,4 +158,7 @@ if {$count >= 2} {
 } else {
     puts "offset_sigma: no sigma, $failed samples failed; see $report"
 }
-exit [expr {$failed > 0}]
+if {$sim_failure ne ""} {
+    puts "offset_sigma: signoff sim failed: $sim_failure"
+}
+exit [expr {$failed > 0 || $sim_failure ne ""}]

@@ -35,12 +35,17 @@ proc measure::trip_search {decide low high resolution tolerance {attempts 4}} {
     if {!($high > $low) || !($resolution > 0)} {
         error "measure: empty bracket $low to $high mV or resolution $resolution"
     }
+    set confirmed 0
     for {set attempt 1} {$attempt <= $attempts} {incr attempt} {
         set width [expr {$high - $low}]
         set a $low
         set b $high
         set lowest_one Inf
         set highest_zero -Inf
+        if {$confirmed} {
+            set lowest_one $high
+            set highest_zero $low
+        }
         while {$b - $a > $resolution} {
             set middle [expr {0.5 * ($a + $b)}]
             set margin [expr {0.05 * ($b - $a)}]
@@ -52,6 +57,8 @@ proc measure::trip_search {decide low high resolution tolerance {attempts 4}} {
                 set highest_zero [expr {max($highest_zero, $middle)}]
             }
         }
+        set seen_one [expr {$lowest_one < Inf}]
+        set seen_zero [expr {$highest_zero > -Inf}]
         set at_a [decision $decide [expr {$a - $tolerance}]]
         set at_b [decision $decide [expr {$b + $tolerance}]]
         if {$at_a} {
@@ -63,9 +70,27 @@ proc measure::trip_search {decide low high resolution tolerance {attempts 4}} {
         if {$highest_zero > $lowest_one + $tolerance} {
             error "measure: decisions fall with the input, 1 at $lowest_one mV and 0 at $highest_zero mV"
         }
-        if {$at_a == 0 && $at_b == 1} {
+        if {$at_a == 0 && $at_b == 1 && $seen_one && $seen_zero} {
             return [expr {0.5 * ($a + $b)}]
         }
+
+        # A bisection whose decisions all went one way ends on the bracket's
+        # edge, while the trip point may lie anywhere out to the confirming
+        # decision, so that strip is searched again. Its edges are decisions
+        # already made, so they count as seen in the next search.
+        if {$at_a == 0 && $at_b == 1} {
+            if {!$seen_zero} {
+                set low [expr {$a - $tolerance}]
+                set high [expr {min($b, $lowest_one)}]
+            } else {
+                set low [expr {max($a, $highest_zero)}]
+                set high [expr {$b + $tolerance}]
+            }
+            puts [format "* trip search narrowed to %.3f to %.3f mV" $low $high]
+            set confirmed 1
+            continue
+        }
+        set confirmed 0
         if {$at_a == 1} {
             set high [expr {$a + $resolution}]
             set low [expr {$low - $width}]
@@ -102,6 +127,38 @@ proc measure::trim_figures {trip_0 trip_16 trip_31} {
     set cover [expr {min(-$lowest, $highest)}]
     set step [expr {($trip_31 - $trip_0) / 31.0}]
     return [dict create span_mv $span cover_mv $cover step_mv $step]
+}
+
+# Nearest trim code to an offset
+# trips is a dict of trip points in mV by code. The code whose trip point
+# lies nearest the applied offset wins; a tie goes to neither and fails,
+# because the offset then sits on a boundary that no case should hit.
+proc measure::nearest_code {applied trips} {
+    if {![string is double -strict $applied]} {
+        error "measure: applied offset '$applied' is not a number"
+    }
+    if {[catch {dict size $trips} size] || $size < 2} {
+        error "measure: nearest code needs trip points of two codes or more, got '$trips'"
+    }
+    set best ""
+    set tie 0
+    dict for {code trip} $trips {
+        if {![string is integer -strict $code] || ![string is double -strict $trip]} {
+            error "measure: trip point '$trip' at code '$code' is not a number at a code"
+        }
+        set distance [expr {abs($trip - $applied)}]
+        if {$best eq "" || $distance < $nearest} {
+            set best $code
+            set nearest $distance
+            set tie 0
+        } elseif {$distance == $nearest} {
+            set tie 1
+        }
+    }
+    if {$tie} {
+        error "measure: offset $applied mV lies as near two codes"
+    }
+    return $best
 }
 
 # Largest code error, in LSB, of codes against their ideal values

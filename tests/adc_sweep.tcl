@@ -8,10 +8,13 @@ cd $root
 # Inputs in LSB above -1 V: both ends, and inputs 0.1 and 0.9 LSB above a
 # code edge across the range
 set positions {0.5 255.5 3.1 250.9 17.9 64.1 100.9 127.1 128.9 150.1 191.9 238.1}
-# Runs: the nominal one and five mismatch samples. A row of bench adc is
-# nominal, so signoff sim runs it beside the samples that it is asked for.
-set samples   6
-set seed      2027
+
+# Mismatch draws no other run of the project has used (the first sweep
+# drew seed 2027). A row of bench adc is nominal, so signoff sim runs the
+# nominal sample beside the ones that it is asked for.
+set seed_second_sweep 3119
+set seed      $seed_second_sweep
+set samples   10
 set corner    tt
 set out       [file join $root build adc_sweep]
 set report    [file join $root doc adc_sweep.rst]
@@ -25,14 +28,12 @@ proc read_text {path} {
 
 set options {}
 set cores 2
-set summarise_only 0
 foreach argument $argv {
     switch -glob -- $argument {
         --schematic { lappend options --schematic }
-        --report    { set summarise_only 1 }
-        -j[1-6]     { set cores [string range $argument 2 end] }
+        -j[1-3]     { set cores [string range $argument 2 end] }
         --out=*     { set out [file normalize [string range $argument 6 end]] }
-        default     { puts stderr "usage: tclsh tests/adc_sweep.tcl ?--schematic? ?-jN (N 1 to 6)? ?--out=FOLDER? ?--report?"; exit 2 }
+        default     { puts stderr "usage: tclsh tests/adc_sweep.tcl ?--schematic? ?-jN (N 1 to 3)? ?--out=FOLDER?"; exit 2 }
     }
 }
 
@@ -40,20 +41,34 @@ foreach argument $argv {
 # Runs
 # ==============================================================================
 
-# --report only reads what a running or stopped sweep has left
-set noted "$out.options"
-if {!$summarise_only} {
-    file mkdir [file dirname $noted]
-    set channel [open $noted w]
-    puts $channel $options
-    close $channel
-    set ::env(ADC_INPUTS) $positions
-    set command [list signoff sim signoff/gyrtrimsar.toml adc --corner $corner --samples [expr {$samples - 1}] \
-        --seed $seed -j $cores --out $out {*}$options]
-    puts "adc_sweep: [join $command]"
-    catch {exec {*}$command >@stdout 2>@1}
-} elseif {[file exists $noted]} {
-    set options [string trim [read_text $noted]]
+# The tree that ran, for the report
+set commit [exec git -C $root rev-parse --short HEAD]
+if {[exec git -C $root status --porcelain --untracked-files=no] ne ""} {
+    append commit " with uncommitted changes"
+}
+
+# The folder is emptied first, so the report reads only this run's logs
+file delete -force $out
+set ::env(ADC_INPUTS) $positions
+set command [list signoff sim signoff/gyrtrimsar.toml adc --corner $corner --samples $samples \
+    --seed $seed -j $cores --out $out {*}$options]
+puts "adc_sweep: [join $command]"
+set summary "$out.log"
+file delete $summary
+set status [catch {exec {*}$command |& tee $summary >@stdout} message]
+set sim_failure ""
+if {$status} {
+    set sim_failure "exit status [lindex $::errorCode end]"
+    if {[file exists $summary]} {
+        set lines [lsearch -all -inline -regexp [split [read_text $summary] "\n"] {(?i)fail|error}]
+        if {[llength $lines]} {
+            set sim_failure "[string trim [lindex $lines end]] ([llength $lines] lines of failure in [file tail $summary])"
+        }
+    }
+}
+if {![file isdirectory [file join $out spec adc]]} {
+    puts "adc_sweep: signoff sim left no run of bench adc in $out: $sim_failure"
+    exit 1
 }
 
 # ==============================================================================
@@ -68,8 +83,7 @@ foreach folder [lsort [glob -nocomplain -type d -directory [file join $out spec 
         lappend names $name
     }
 }
-set started [llength [lsearch -all -inline -not -glob $names *_rerun]]
-for {} {$started < $samples} {incr started} {
+for {set started [llength $names]} {$started < $samples + 1} {incr started} {
     lappend names "not started"
 }
 
@@ -84,13 +98,8 @@ foreach name $names {
         continue
     }
     set text [read_text $log]
-    set tolerance ""
-    set deck [file join $out spec adc $name adc_session.sp]
-    if {[file exists $deck]} {
-        regexp {reltol=(\S+)} [read_text $deck] -> tolerance
-    }
     if {[string trim $text] eq ""} {
-        lappend rows [list $name "not finished" "" "" "" "" $tolerance]
+        lappend rows [list $name "not finished" "" "" "" ""]
         incr missing
         continue
     }
@@ -107,11 +116,11 @@ foreach name $names {
         }
     }
     if {[llength $codes] != [llength $positions] || ![dict exists $values code_error_lsb]} {
-        set reason [string trim [lindex [split [string trim $text] "\n"] 0]]
-        if {[regexp -line {(?i)(timestep too small.*|session: .*)$} $text -> cause]} {
+        set reason [string trim [lindex [split [string trim $text] "\n"] end]]
+        if {[regexp -line {(?i)(timestep too small.*|session: .*|adc: .*|tester: .*)$} $text -> cause]} {
             set reason $cause
         }
-        lappend rows [list $name "failed" "" "" "" $reason $tolerance]
+        lappend rows [list $name "failed" "" "" "" $reason]
         incr failures
         continue
     }
@@ -128,7 +137,7 @@ foreach name $names {
         }
     }
     lappend rows [list $name $status [dict get $values trim_code] $worst [dict get $values cpu_s] \
-        [expr {[llength $detail] ? [join $detail ", "] : "every code ideal"}] $tolerance]
+        [expr {[llength $detail] ? [join $detail ", "] : "every code ideal"}]]
 }
 
 # ==============================================================================
@@ -141,15 +150,16 @@ puts $channel "gyrtrimsar Whole-Circuit DC Sweep"
 puts $channel "=================================="
 puts $channel ""
 set shown [string map [list "$root/" ""] $out]
-puts $channel ".. Written by tests/adc_sweep.tcl from the logs in $shown."
+puts $channel ".. Written by tests/adc_sweep.tcl (make adc-sweep) from the logs in $shown."
 puts $channel ""
 puts $channel "1. Runs"
 puts $channel "======="
 puts $channel ""
 puts $channel "Bench adc converted twelve DC inputs after its own trim search, at $corner,"
-puts $channel "27 C and 1.2 V, nominal and with [expr {$samples - 1}] mismatch samples drawn with"
-puts $channel "seed $seed. The inputs lie at the positions below, in LSB above -1 V, so"
-puts $channel "that k.5 is the centre of code k and k.1 and k.9 lie 0.1 LSB from an edge."
+puts $channel "27 C and 1.2 V, nominal and with $samples mismatch samples drawn with"
+puts $channel "seed $seed. The tree was commit $commit. The inputs lie at the positions"
+puts $channel "below, in LSB above -1 V, so that k.5 is the centre of code k and k.1 and"
+puts $channel "k.9 lie 0.1 LSB from an edge."
 if {"--schematic" in $options} {
     puts $channel "The runs simulate every block from its schematic."
 } else {
@@ -163,11 +173,10 @@ puts $channel "2. Results"
 puts $channel "=========="
 puts $channel ""
 puts $channel "The table gives each run with its trim code, its largest code error"
-puts $channel "against the code of the input's position, the CPU time of the bench and"
-puts $channel "the reltol at which its trim search ran. A failed run keeps its cause."
-if {[lsearch -glob $names *_rerun] >= 0} {
-    puts $channel "A run named _rerun repeats that sample outside signoff, with the same"
-    puts $channel "header, netlist and inputs, after the bench was changed."
+puts $channel "against the code of the input's position and the CPU time of the bench."
+puts $channel "A failed run keeps its cause."
+if {$sim_failure ne ""} {
+    puts $channel "signoff sim ended with a failure: $sim_failure"
 }
 puts $channel ""
 puts $channel ".. list-table::"
@@ -179,18 +188,19 @@ puts $channel "     - Trim code"
 puts $channel "     - Error (LSB)"
 puts $channel "     - CPU (s)"
 puts $channel "     - Codes off their ideal"
-puts $channel "     - Search reltol"
 foreach row $rows {
-    lassign $row name status code worst cpu detail tolerance
+    lassign $row name status code worst cpu detail
     puts $channel "   * - $name"
     puts $channel "     - $status"
     puts $channel "     - $code"
     puts $channel "     - $worst"
     puts $channel "     - $cpu"
     puts $channel "     - $detail"
-    puts $channel "     - $tolerance"
 }
 close $channel
 
 puts "adc_sweep: [llength $names] runs, $failures failed or missed, $missing not run; see $report"
-exit [expr {$failures + $missing > 0}]
+if {$sim_failure ne ""} {
+    puts "adc_sweep: signoff sim failed: $sim_failure"
+}
+exit [expr {$failures + $missing > 0 || $sim_failure ne ""}]

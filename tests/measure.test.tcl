@@ -57,6 +57,26 @@ harness::case "trip search widens a bracket that lies below the trip point" {
     harness::near $found 12.75 0.02 "trip point"
 }
 
+# A trip point just outside the bracket, within the confirming tolerance,
+# is found, not the bracket's edge
+harness::case "trip search finds a trip point just above its bracket" {
+    lagging::reset 5.06
+    set found [measure::trip_search lagging::decide -5.0 5.0 0.02 0.1]
+    harness::near $found 5.06 0.02 "trip point"
+}
+
+harness::case "trip search finds a trip point just below its bracket" {
+    lagging::reset -5.07
+    set found [measure::trip_search lagging::decide -5.0 5.0 0.02 0.1]
+    harness::near $found -5.07 0.02 "trip point"
+}
+
+harness::case "trip search finds a trip point just inside its bracket" {
+    lagging::reset 4.995
+    set found [measure::trip_search lagging::decide -5.0 5.0 0.02 0.1]
+    harness::near $found 4.995 0.02 "trip point"
+}
+
 harness::case "trip search gives up on a trip point far outside its brackets" {
     lagging::reset 500.0
     harness::rejects "*not found*" { measure::trip_search lagging::decide -5.0 5.0 0.02 0.1 }
@@ -92,6 +112,38 @@ harness::case "trip search refuses an empty bracket" {
     harness::rejects "*empty bracket*" {
         measure::trip_search lagging::decide 4.0 4.0 0.02 0.1
     }
+}
+
+# ==============================================================================
+# Nearest trim code
+# ==============================================================================
+
+# Trip points 1.1 mV apart at codes 18 to 20, unequal distances both ways
+harness::case "nearest code lies below the offset" {
+    harness::expect {[measure::nearest_code 2.0 {18 1.6 19 2.7 20 3.8}] == 18} "not code 18"
+}
+harness::case "nearest code lies above the offset" {
+    harness::expect {[measure::nearest_code 2.3 {18 1.6 19 2.7 20 3.8}] == 19} "not code 19"
+}
+harness::case "nearest code is the same in any order of the trip points" {
+    harness::expect {[measure::nearest_code 3.5 {20 3.8 19 2.7 18 1.6}] == 20} "not code 20"
+    harness::expect {[measure::nearest_code -3.5 {4 -3.0 3 -4.1}] == 4} "not code 4"
+    harness::expect {[measure::nearest_code -3.5 {3 -4.1 4 -3.0}] == 4} "not code 4, reversed"
+}
+harness::case "nearest code of a search one off is the neighbour" {
+    # held code 19 trips 1.1 mV from the offset, code 18 only 0.3 mV
+    set trips {18 1.9 19 3.0 20 4.1}
+    harness::expect {[measure::nearest_code 1.6 $trips] != 19} "code 19 taken as nearest"
+}
+harness::case "nearest code fails on a tie" {
+    harness::rejects "*as near two codes*" { measure::nearest_code 2.0 {18 1.5 19 2.5} }
+}
+harness::case "nearest code fails on garbled or missing trip points" {
+    harness::rejects "*not a number at a code*" { measure::nearest_code 2.0 {18 1.5 19 x} }
+    harness::rejects "*not a number at a code*" { measure::nearest_code 2.0 {a 1.5 19 2.5} }
+    harness::rejects "*two codes or more*" { measure::nearest_code 2.0 {18 1.5} }
+    harness::rejects "*two codes or more*" { measure::nearest_code 2.0 {18} }
+    harness::rejects "*not a number*" { measure::nearest_code {} {18 1.5 19 2.5} }
 }
 
 # ==============================================================================

@@ -129,4 +129,102 @@ harness::case "noise run without a noise_uv line fails" {
     harness::rejects "*no noise_uv*" { rig::noise_uv $deck }
 }
 
+# ==============================================================================
+# Replica lines against the cell
+# ==============================================================================
+
+proc read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Fields of each named instance line, inline comments dropped
+proc instance_fields {text} {
+    set found [dict create]
+    foreach line [split [regsub -all {\n\+} $text " "] "\n"] {
+        set fields [regexp -all -inline {\S+} [regsub {\$.*$} $line ""]]
+        if {[llength $fields] > 0 && [string match {[xX]*} [lindex $fields 0]]} {
+            dict set found [string tolower [lindex $fields 0]] $fields
+        }
+    }
+    return $found
+}
+
+# Differences between the replica lines of a deck and the cell's lines with
+# the nets renamed as the template says
+proc replica_differences {deck_text cell_text} {
+    set template [read_text [file join $::root benches comparator_noise.sp]]
+    regexp -line {^\* replica:(.*)$} $template -> names
+    regexp -line {^\* nets:(.*)$} $template -> nets
+    set renames [dict create]
+    foreach pair $nets {
+        lassign [split $pair =] from to
+        dict set renames $from $to
+    }
+    set deck [instance_fields $deck_text]
+    set cell [instance_fields $cell_text]
+    set differences {}
+    foreach name $names {
+        if {![dict exists $deck $name] || ![dict exists $cell $name]} {
+            lappend differences "$name missing"
+            continue
+        }
+        set expected {}
+        foreach field [dict get $cell $name] {
+            if {[dict exists $renames $field]} {
+                set field [dict get $renames $field]
+            }
+            lappend expected $field
+        }
+        if {$expected ne [dict get $deck $name]} {
+            lappend differences "$name: deck '[dict get $deck $name]' against cell '$expected'"
+        }
+    }
+    return $differences
+}
+
+set cell_file [file join $root cells comparator.spice]
+
+harness::case "replica lines of the noise deck are the cell's" {
+    set deck [file join $folder replica.sp]
+    rig::noise_deck $deck $header ""
+    set differences [replica_differences [read_text $deck] [read_text $cell_file]]
+    harness::expect {[llength $differences] == 0} [join $differences "; "]
+    set text [read_text $deck]
+    foreach name {xmbias xrbias xmcs xmsw xminp xminn} {
+        harness::expect {[regexp -line "^$name\\s" $text]} "$name missing from the deck"
+    }
+    harness::expect {[regexp -line {^xmsw\s+com\s+0\s+tail\s} $text]} "tail switch not held on"
+}
+
+# A tail resized in the cell but not in the deck must be seen, whichever
+# side holds the larger device
+harness::case "a planted difference between deck and cell is found" {
+    set deck [file join $folder replica.sp]
+    rig::noise_deck $deck $header ""
+    set planted [string map {"w=48u  l=1u    ng=24" "w=32u  l=1u    ng=16"} [read_text $cell_file]]
+    harness::expect {$planted ne [read_text $cell_file]} "the plant did not change the cell text"
+    set differences [replica_differences [read_text $deck] $planted]
+    harness::expect {[llength $differences] == 1 && [string match xmcs:* [lindex $differences 0]]} "found '$differences'"
+    set copy [file join $folder planted_comparator.spice]
+    set channel [open $copy w]
+    puts -nonewline $channel $planted
+    close $channel
+    rig::noise_deck $deck $header "" "" $copy
+    set differences [replica_differences [read_text $deck] [read_text $cell_file]]
+    harness::expect {[llength $differences] == 1 && [string match xmcs:* [lindex $differences 0]]} "found '$differences'"
+}
+
+harness::case "a replica device missing from the cell is refused" {
+    set copy [file join $folder stripped_comparator.spice]
+    set channel [open $copy w]
+    puts -nonewline $channel [regsub -line {^xmsw .*$} [read_text $cell_file] ""]
+    close $channel
+    harness::rejects "*xmsw is not in*" {
+        rig::noise_deck [file join $folder stripped.sp] $header "" "" $copy
+    }
+}
+
 harness::finish

@@ -6,9 +6,13 @@
 # bench's command printed. A failed run is an error. signoff sim also fails
 # when a row that reads the bench is not met; with rows_may_miss set, that
 # is left to the caller, which must then check the lines it needs.
-proc run_bench {bench corner {rows_may_miss 0}} {
+# The folder is emptied first, so only this run's log can be read.
+proc run_bench {bench corner {rows_may_miss 0} {out ""}} {
     set root [file dirname [file dirname [file normalize [info script]]]]
-    set out [file join $root build bench_$bench]
+    if {$out eq ""} {
+        set out [file join $root build bench_$bench]
+    }
+    file delete -force $out
     set status [catch {
         exec signoff sim [file join $root signoff gyrtrimsar.toml] $bench --corner $corner -j 1 --out $out 2>@1
     } summary]

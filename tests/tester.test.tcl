@@ -300,4 +300,88 @@ harness::case "seeded noise repeats and has its sigma" {
     harness::near [expr {sqrt($sum / 2000)}] 0.3 0.03 "sigma"
 }
 
+# ==============================================================================
+# Runner of the tester cases
+# ==============================================================================
+
+source [file join $root tests tester_cases.tcl]
+
+namespace eval runner {
+    variable expected {"offset 1 mV" "offset 2 mV" "boundary 3 mV"}
+    variable listed {"boundary 3 mV" "gave code 19, nearest is 18"}
+    variable clean {
+        "* ok   offset 1 mV: pins 1.000 mV gave code 17, nearest is 17"
+        "* ok   offset 2 mV: pins 2.000 mV gave code 18, nearest is 18"
+        "* MISS boundary 3 mV: pins 2.9 mV gave code 19, nearest is 18; trip points"
+        "step_mv = 1.6"
+    }
+}
+
+proc runner::problems {lines {listed ""}} {
+    if {$listed eq ""} {
+        set listed $runner::listed
+    }
+    return [dict get [cases::judge $lines $runner::expected $listed] problems]
+}
+
+harness::case "runner passes a whole run with its listed miss" {
+    set verdict [cases::judge $runner::clean $runner::expected $runner::listed]
+    harness::expect {[dict get $verdict problems] eq ""} "problems: [dict get $verdict problems]"
+    harness::expect {[dict get $verdict passed] == 2 && [dict get $verdict listed] == 1} "counts $verdict"
+}
+harness::case "runner fails on a missing case" {
+    set problems [runner::problems [lreplace $runner::clean 1 1]]
+    harness::expect {[string match "*offset 2 mV: printed 0 times*" $problems]} "no failure: $problems"
+}
+harness::case "runner fails on a case printed twice" {
+    set problems [runner::problems [linsert $runner::clean 0 [lindex $runner::clean 0]]]
+    harness::expect {[string match "*offset 1 mV: printed 2 times*" $problems]} "no failure: $problems"
+}
+harness::case "runner fails on a listed miss missing from the run" {
+    set problems [runner::problems [lreplace $runner::clean 2 2]]
+    harness::expect {[string match "*boundary 3 mV: listed as a miss but missing*" $problems]} "no failure: $problems"
+}
+harness::case "runner fails on a listed miss that now passes" {
+    set lines [lreplace $runner::clean 2 2 "* ok   boundary 3 mV: pins 2.9 mV gave code 18, nearest is 18"]
+    set problems [runner::problems $lines]
+    harness::expect {[string match "*boundary 3 mV: passes, but is listed*" $problems]} "no failure: $problems"
+}
+harness::case "runner fails on an unlisted failure" {
+    set lines [lreplace $runner::clean 0 0 "* MISS offset 1 mV: pins 1.000 mV gave code 16, nearest is 17"]
+    set problems [runner::problems $lines]
+    harness::expect {[string match "*offset 1 mV (not listed*" $problems]} "no failure: $problems"
+}
+harness::case "runner fails on a listed miss seen otherwise" {
+    set lines [lreplace $runner::clean 2 2 "* MISS boundary 3 mV: pins 2.9 mV gave code 20, nearest is 18"]
+    set problems [runner::problems $lines]
+    harness::expect {[string match "*boundary 3 mV (not listed*" $problems]} "no failure: $problems"
+}
+harness::case "runner fails on a case of no one's list" {
+    set problems [runner::problems [linsert $runner::clean 0 "* ok   offset 9 mV: pins"]]
+    harness::expect {[string match "*offset 9 mV: not a case*" $problems]} "no failure: $problems"
+}
+harness::case "runner fails on a run that printed no case" {
+    set problems [runner::problems {"step_mv = 1.6" "cpu_s = 10"}]
+    harness::expect {[llength $problems] == 4} "[llength $problems] problems: $problems"
+}
+harness::case "runner reads the list of misses and refuses a garbled one" {
+    set folder [temporary]
+    set path [file join $folder misses.txt]
+    set channel [open $path w]
+    puts $channel "# comment"
+    puts $channel "tester_check: boundary 3 mV  \[gave code 19, nearest is 18\]  -- seen at tt"
+    close $channel
+    set read [cases::listed $path]
+    harness::expect {[dict size $read] == 1 && [dict get $read "boundary 3 mV"] eq "gave code 19, nearest is 18"} "read $read"
+    set channel [open $path a]
+    puts $channel "tester_check: offset 1 mV  -- no pinned text"
+    close $channel
+    harness::rejects "*without its pinned result*" [list cases::listed $path]
+    set channel [open $path w]
+    puts $channel "tester_check: boundary 3 mV  \[gave code 19\]  -- seen"
+    puts $channel "tester_check: boundary 3 mV  \[gave code 20\]  -- seen"
+    close $channel
+    harness::rejects "*listed twice*" [list cases::listed $path]
+}
+
 harness::finish

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # ==============================================================================
-# run_tests.tcl    Build and run the sar_logic Icarus benches
+# run_tests.tcl    Logic benches around the model, RTL and gates
 # ==============================================================================
 #
 # Usage: tclsh tests/logic/run_tests.tcl
@@ -22,11 +22,18 @@ file mkdir $work
 
 set results {}
 set errors  0
+set misses  0
 
+# MISS is a bench that ran and counted failures or unknown outputs. Those go
+# out as figures for the rows to judge, so only FAIL makes the exit non-zero.
 proc note {status name detail} {
-  global results errors
+  global results errors misses
   lappend results [list $status $name $detail]
-  if {$status ne "PASS"} { incr errors }
+  switch $status {
+    PASS    {}
+    MISS    { incr misses }
+    default { incr errors }
+  }
   puts [format "%-4s %-24s %s" $status $name $detail]
 }
 
@@ -55,6 +62,19 @@ proc tool {name} {
   return 1
 }
 
+proc read_file {path} {
+  set handle [open $path r]
+  set text [read $handle]
+  close $handle
+  return $text
+}
+
+proc write_file {path text} {
+  set handle [open $path w]
+  puts -nonewline $handle $text
+  close $handle
+}
+
 # Compile and run one bench; a missing summary line is a failure.
 proc bench {name top source pattern} {
   global work tests kit_models
@@ -74,8 +94,13 @@ proc bench {name top source pattern} {
   return [list $status $line]
 }
 
-foreach name {iverilog vvp yosys} {
-  if {![tool $name]} { exit 1 }
+set tools_found 1
+foreach name {iverilog vvp yosys verilator} {
+  if {![tool $name]} { set tools_found 0 }
+}
+if {!$tools_found} {
+  puts "[llength $results] failed"
+  exit 1
 }
 
 # ==============================================================================
@@ -114,6 +139,7 @@ if {$rewritten != 2} {
 set failures 0
 set unknown  0
 set complete 1
+set figures  {}
 
 foreach {view source} [list rtl $root/rtl/sar_logic.sv gates $netlist] {
   if {![file exists $source]} {
@@ -130,8 +156,11 @@ foreach {view source} [list rtl $root/rtl/sar_logic.sv gates $netlist] {
     lassign $result status line
     regexp {^(\d+) passed, (\d+) failed$} $line -> passed failed
     incr failures $failed
+    lappend figures "failures_$view = $failed"
     if {$status == 0 && $failed == 0 && $passed > 0} {
       note PASS ${view}_frame $line
+    } elseif {$failed > 0} {
+      note MISS ${view}_frame $line
     } else {
       note FAIL ${view}_frame "$line, vvp exit $status"
     }
@@ -144,11 +173,107 @@ foreach {view source} [list rtl $root/rtl/sar_logic.sv gates $netlist] {
     lassign $result status line
     regexp {(\d+)$} $line -> count
     incr unknown $count
+    lappend figures "unknown_outputs_$view = $count"
     if {$status == 0 && $count == 0} {
       note PASS ${view}_reset $line
+    } elseif {$count > 0} {
+      note MISS ${view}_reset $line
     } else {
       note FAIL ${view}_reset "$line, vvp exit $status"
     }
+  }
+}
+
+# ==============================================================================
+# Model benches
+# ==============================================================================
+
+# The kit's cell Verilog drives its latches through $setuphold-delayed nets,
+# which Verilator ignores, so the latch model is written by Yosys from the
+# Liberty. The clock gate's model comes with the converter model.
+set model_work  $work/model
+set kit_cells   $model_work/kit_cells.v
+set liberty     $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+set model_sources [list $tests/model_tb.sv $root/model/gyrtrimsar_model.sv \
+  $root/rtl/sar_logic.sv $root/model/sg13g2_lgcp_1.v $kit_cells]
+set model_ready 1
+file delete -force $model_work
+file mkdir $model_work
+
+lassign [run $model_work/cells.log yosys -q -p \
+  "read_liberty -ignore_miss_func $liberty; select sg13g2_dlhrq_1; write_verilog -selected -noattr $kit_cells"] \
+  status output
+if {$status != 0 || ![file exists $kit_cells]} {
+  note FAIL model_cells "yosys exit $status, see $model_work/cells.log"
+  set model_ready 0
+}
+
+# The ideal parameter file with a trim step of 0.4 mV, small against the
+# 3.9 mV from each DC input to its code edge, so that TEST frames read the
+# trim code
+set params $model_work/model_trim.params
+set ideal  $root/tests/cases/model_ideal.params
+if {![file exists $ideal]} {
+  note FAIL model_params "$ideal is missing"
+  set model_ready 0
+} else {
+  set text [read_file $ideal]
+  if {[regsub -line {^step_mv\s*=.*$} $text "step_mv = 0.4" text] != 1} {
+    note FAIL model_params "$ideal has no step_mv line"
+    set model_ready 0
+  } else {
+    write_file $params $text
+  }
+}
+
+proc model_result {name status output} {
+  global failures figures complete
+  if {![regexp -line {^failures = (\d+)$} $output -> failed]} {
+    note FAIL $name "no failures line, exit $status"
+    set complete 0
+    return
+  }
+  incr failures $failed
+  lappend figures "failures_$name = $failed"
+  if {![regexp -line {^checks = [1-9]} $output] || $status != 0} {
+    note FAIL $name "failures = $failed, exit $status, no checks line"
+  } elseif {$failed > 0} {
+    note MISS $name "failures = $failed"
+  } else {
+    note PASS $name "failures = $failed"
+  }
+}
+
+foreach source $model_sources {
+  if {![file exists $source]} {
+    note FAIL model_sources "$source is missing"
+    set model_ready 0
+  }
+}
+if {!$model_ready} { set complete 0 }
+
+if {$model_ready} {
+  set image $model_work/model_tb.vvp
+  lassign [run $model_work/icarus.compile.log iverilog -g2012 -s model_tb -o $image \
+    {*}$model_sources] status output
+  if {$status != 0 || ![file exists $image]} {
+    note FAIL model_icarus "iverilog exit $status, see $model_work/icarus.compile.log"
+    set complete 0
+  } else {
+    lassign [run $model_work/icarus.log vvp -n $image +params=$params] status output
+    model_result model_icarus $status $output
+  }
+
+  set binary $model_work/verilator/model_tb
+  lassign [run $model_work/verilator.compile.log verilator --binary --timing \
+    --build-jobs 1 -Wno-fatal -Wno-lint -Wno-style -Wno-ZERODLY --top-module model_tb \
+    -Mdir $model_work/verilator -o model_tb {*}$model_sources] status output
+  if {$status != 0 || ![file exists $binary]} {
+    note FAIL model_verilator "verilator exit $status, see $model_work/verilator.compile.log"
+    set complete 0
+  } else {
+    lassign [run $model_work/verilator.log $binary +params=$params] status output
+    model_result model_verilator $status $output
   }
 }
 
@@ -159,19 +284,6 @@ foreach {view source} [list rtl $root/rtl/sar_logic.sv gates $netlist] {
 set ports {clk start reset test decision sample cmp_clk en6 en5 en4 en3 en2 en1 en0 dir6 dir5 dir4 dir3 dir2 dir1 dir0 dirn6 dirn5 dirn4 dirn3 dirn2 dirn1 dirn0 code7 code6 code5 code4 code3 code2 code1 code0 done dvdd vss}
 set storage_types {sg13g2_dfrbp_1 sg13g2_dfrbpq_1 sg13g2_dlhrq_1 sg13g2_lgcp_1}
 set storage_limit 28
-
-proc read_file {path} {
-  set handle [open $path r]
-  set text [read $handle]
-  close $handle
-  return $text
-}
-
-proc write_file {path text} {
-  set handle [open $path w]
-  puts -nonewline $handle $text
-  close $handle
-}
 
 if {![file exists $netlist]} {
   note FAIL spice_view "$netlist is missing"
@@ -229,13 +341,25 @@ if {![file exists $netlist]} {
 }
 
 # ==============================================================================
+# Flow bench readers
+# ==============================================================================
+
+lassign [run $work/flow_tests.log tclsh $tests/flow.test.tcl] status output
+if {$status == 0 && [regexp -line {^flow_tests = 0 failed, [1-9]\d* passed$} $output line]} {
+  note PASS flow_readers $line
+} else {
+  note FAIL flow_readers "exit $status, see $work/flow_tests.log"
+}
+
+# ==============================================================================
 # Summary
 # ==============================================================================
 
 if {$complete} {
+  foreach line $figures { puts $line }
   puts "failures = $failures"
   puts "unknown_outputs = $unknown"
 }
 set total [llength $results]
-puts "[expr {$total - $errors}] passed, $errors failed"
+puts "[expr {$total - $errors - $misses}] passed, $misses missed, $errors failed"
 exit [expr {$errors == 0 ? 0 : 1}]
