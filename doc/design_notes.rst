@@ -384,13 +384,28 @@ comparator's schematic) below the midpoint of codes 18 and 19, and the case
 passes. The old miss came from the first rig, which started every vote
 frame from an operating point of its own (section 1.3). On the extracted
 comparator the same case misses again for a measured reason: with TEST high
-code 19 trips 0.129 mV below the midpoint of codes 18 and 19, so the half-step
-unit moves the trip point by less than half of the local step there. A second
-case, offset 19.1 mV, leaves 1.033 mV at code 29 against half the mean step
-(0.802 mV), because the steps near the end of the range are larger than the
-mean. Both stay in as listed misses, pinned to their results (``signoff sim``
-of bench tester_check at tt with trip points resolved to 0.05 mV; at 0.02 mV
-they were 0.117 mV and 1.025 mV).
+code 19 trips 0.129 mV below the midpoint of codes 18 and 19. That was first
+written as a half-step unit that moves the trip point by less than half of
+the local step, which has the sign the wrong way round. A trip point below
+the midpoint means that the unit, with the TEST short closed, lowers it by
+more than half of the local step (0.967 against 0.804 mV at code 19 in the
+later run below), so an offset just under the midpoint still keeps the
+upper code.
+
+Bench tester_check then passed a case when the held code left less than half
+of the mean step, so a search one code off passed whenever the true residual
+exceeded about 0.32 mV (the centre step is 1.12 mV). It now measures the trip
+points at the held code and at one code either side and passes a case only
+when the held code's trip point is the nearest to the offset at the pins,
+and its runner requires every case exactly once and fails when a listed miss
+is missing or passes. The offset 19.1 mV case, which passed under the old
+rule, now misses for the same cause: the pins carried 19.006 mV, code 28
+trips at 18.399 mV and code 29 at 20.032 mV, and the search kept code 29
+because the TEST-high shift there exceeds 1.026 mV against half the local
+step of 0.817 mV. Both cases stay in as listed misses, pinned to their
+results (``signoff sim`` of bench tester_check at tt on the extraction,
+592.5 s of CPU, uncommitted tree on commit 79d5428). The shift of the
+half-step unit is a matter of the trim array, which waits for its rework.
 
 3.10 Tester cases and the run file
 ----------------------------------
@@ -450,6 +465,41 @@ signs, and otherwise searches the strip out to the confirming decision,
 whose ends count as seen. Three known-answer cases in
 ``tests/measure.test.tcl`` put the trip point 0.06 mV above, 0.07 mV below
 and 0.005 mV inside a bracket, and the old search failed the first two.
+
+3.13 Whole-circuit operating point on a mismatch sample
+-------------------------------------------------------
+
+A run of bench adc with a mismatch sample outside the project's own found
+its trim code and then stopped at the conversions' operating point
+('Transient op failed, timestep too small', after gmin and source stepping
+failed), because the bistable logic and latches had to be solved afresh
+after ``destroy all``. No transient of the bench starts from an operating
+point now. Each powers up from zero with ``uic``: every source ramps over
+10 ns, RESET is held until 25 ns and the first frame is thrown away. At tt
+the conversions continue the search's transient, because temperature and
+supplies are the search's. At the other corners ``option temp`` acts only
+from the next analysis, so the conversions are a second power-up within the
+same session, which keeps the sample's mismatch and the code on the trim
+pins. A pin that keeps its level is no longer altered again while the
+transient runs, because a second alteration at the same time point turned
+the tester's last trim ramp into an ideal step.
+
+3.14 Cost of the whole-circuit run
+----------------------------------
+
+Bench adc took 1632 s of CPU at tt with the default solver and the 1 ns step
+limit (25,982 accepted and 9,480 rejected time points, 3.9 iterations a
+point), so the step is set by the clock edges and not by the limit. A 2 ns
+limit ran the first 24 clocks at the same rate and was stopped. KLU gave the
+same codes and charges within 0.01 % for 1472 s, but stopped at ss_cold with
+'timestep too small' at vref, 643 ns into the conversions, the node of the
+earlier failure there, so the default solver stays. trtol 14 took 1381 s
+and moved the DVDD charge by 1.3 %, and was not kept. The deck that powers
+up took 1872 s at ss_cold. Continuing the search's transient at tt saves
+only about 50 ns of simulated time. The budget of 12 CPU-minutes a corner is
+not met (``signoff/pending``, adc_run_time). All runs were ``signoff sim``
+of bench adc, one at a time beside other runs on the machine, on the
+uncommitted tree on commit 79d5428.
 
 4. Layout
 =========

@@ -105,17 +105,18 @@ foreach name $names {
     }
     set codes {}
     foreach line [split $text "\n"] {
-        if {[regexp {^\*\s+([0-9.]+)\s+(\d+)\s+(\d+)\s+([-+]\d+)$} $line -> position ideal code error]} {
+        if {[regexp {^\*\s+([0-9.]+)\s+(\d+)\s+(\d+)\s+([-+]\d+)\s+\d+$} $line -> position ideal code error]} {
             lappend codes [list $position $ideal $code $error]
         }
     }
     set values [dict create]
-    foreach key {trim_code code_error_lsb power_uw cpu_s done_pulses} {
+    foreach key {trim_code code_error_lsb power_uw cpu_s done_pulses model_code_diff} {
         if {[regexp -line "^$key = (\\S+)$" $text -> value]} {
             dict set values $key $value
         }
     }
-    if {[llength $codes] != [llength $positions] || ![dict exists $values code_error_lsb]} {
+    if {[llength $codes] != [llength $positions] || ![dict exists $values code_error_lsb]
+            || ![dict exists $values model_code_diff]} {
         set reason [string trim [lindex [split [string trim $text] "\n"] end]]
         if {[regexp -line {(?i)(timestep too small.*|session: .*|adc: .*|tester: .*)$} $text -> cause]} {
             set reason $cause
@@ -137,7 +138,7 @@ foreach name $names {
         }
     }
     lappend rows [list $name $status [dict get $values trim_code] $worst [dict get $values cpu_s] \
-        [expr {[llength $detail] ? [join $detail ", "] : "every code ideal"}]]
+        [expr {[llength $detail] ? [join $detail ", "] : "every code ideal"}] [dict get $values model_code_diff]]
 }
 
 # ==============================================================================
@@ -173,7 +174,9 @@ puts $channel "2. Results"
 puts $channel "=========="
 puts $channel ""
 puts $channel "The table gives each run with its trim code, its largest code error"
-puts $channel "against the code of the input's position and the CPU time of the bench."
+puts $channel "against the code of the input's position, the CPU time of the bench and"
+puts $channel "the largest difference of the real-number model's codes from the"
+puts $channel "transistors', the model taking its parameters from the run's own block runs."
 puts $channel "A failed run keeps its cause."
 if {$sim_failure ne ""} {
     puts $channel "signoff sim ended with a failure: $sim_failure"
@@ -188,14 +191,16 @@ puts $channel "     - Trim code"
 puts $channel "     - Error (LSB)"
 puts $channel "     - CPU (s)"
 puts $channel "     - Codes off their ideal"
+puts $channel "     - Model against transistors (codes)"
 foreach row $rows {
-    lassign $row name status code worst cpu detail
+    lassign $row name status code worst cpu detail model_diff
     puts $channel "   * - $name"
     puts $channel "     - $status"
     puts $channel "     - $code"
     puts $channel "     - $worst"
     puts $channel "     - $cpu"
     puts $channel "     - $detail"
+    puts $channel "     - $model_diff"
 }
 close $channel
 

@@ -63,9 +63,8 @@ vwait finished
 # Codes against their ideal values
 # ==============================================================================
 
-# Row model_agreement reads this bench and is not met until the model
-# exists, so signoff's exit status can't be the verdict. Each of the eight
-# rows is read and compared here.
+# The verdict reads the eight codes themselves rather than signoff's exit
+# status.
 proc verdict {ok text} {
     global running last failed
     if {$ok} {
@@ -94,13 +93,13 @@ set worst 0
 set rows 0
 set error_figure ""
 foreach line $lines {
-    if {[regexp {^\*\s+([0-9.]+)\s+(\d+)\s+(\d+)\s+([-+]\d+)$} $line -> input ideal code]} {
+    if {[regexp {^\*\s+([0-9.]+)\s+(\d+)\s+(\d+)\s+([-+]\d+)\s+\d+$} $line -> input ideal code]} {
         incr rows
         set worst [expr {max($worst, abs($code - $ideal))}]
         puts [format "convert: input %6.2f LSB  ideal %3d  code %3d  error %+d" $input $ideal $code [expr {$code - $ideal}]]
     }
     regexp {^code_error_lsb = (\S+)$} $line -> error_figure
-    if {[regexp {^(trim_code|power_uw|done_pulses|cpu_s) = } $line]} {
+    if {[regexp {^(trim_code|power_uw|done_pulses|model_code_diff|cpu_s) = } $line]} {
         puts "convert: $line"
     }
 }
