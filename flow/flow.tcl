@@ -18,6 +18,13 @@ foreach name {FLOW_HOME PDK_ROOT} {
 # Yosys's abc writes its scratch files under TMPDIR
 set ::env(TMPDIR) /tmp
 
+# The flow's make must not join a calling make's jobserver. Under make -j 2
+# (make test) it raced ahead of its floorplan and stopped with no rule for
+# 2_1_floorplan.sdc.
+foreach name {MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES MAKEFILES} {
+  unset -nocomplain ::env($name)
+}
+
 set cores [expr {[info exists ::env(FLOW_CORES)] ? $::env(FLOW_CORES) : 1}]
 set report $work/logs/ihp-sg13g2/sar_logic/base/6_report.log
 
