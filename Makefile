@@ -9,7 +9,7 @@ YOSYS   ?= yosys
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 
-.PHONY: all logic layout rules generated test test-steps test-tcl test-logic test-tester convert signoff pending adc-sweep crossings offset-sigma clean model test-model model-sweep
+.PHONY: all logic layout rules generated test test-steps test-tcl test-logic test-tester convert signoff pending adc-sweep crossings offset-sigma clean model test-model model-sweep plots
 
 all: logic
 
@@ -82,6 +82,11 @@ build/model/verilator/model_bench: $(MODEL_SOURCES)
 
 test-model: model
 	$(TCLSH) tests/model/run_tests.tcl
+
+# Datasheet curves from a whole signoff run of signoff/gyrtrimsar.toml,
+# outside CI, into doc/model_linearity.png and doc/offset_temperature.png
+plots: model
+	$(TCLSH) scripts/plots.tcl
 
 # Records too long for CI, on the model; results in doc/model_sweep.rst
 model-sweep: model layout

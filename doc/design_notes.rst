@@ -67,7 +67,7 @@ then gave 4.91 ns at ss_cold, 2.27 ns at tt and trip points of -40.4 and
 taken, because it left little margin.
 
 1.5 Sampling switch stress and hold error
-----------------------------------------
+-----------------------------------------
 
 Design bench sampling at ff_hot gave a largest terminal voltage of 1.60 V
 against the 1.5 V that the design allows (1.56 V at tt), between drain and
@@ -279,6 +279,18 @@ buf_16 tree and no output port buffers met it with 0.006 ns to spare
 (bench flow). The larger tree draws more clock power than the size-1
 netlist that bench adc simulates, and no row measures that difference
 (``signoff/pending``, routed_logic_power).
+
+2.4 Flow inside make test
+-------------------------
+
+Bench flow passed when ``signoff sim`` was run from a shell and failed in the
+first clean-clone CI run of commit d870ce4, where ``make test`` calls
+``signoff run`` from a ``make -j 2``. The flow's own make inherited the
+jobserver through MAKEFLAGS, ran ahead of its floorplan and stopped with no
+rule for 2_1_floorplan.sdc. The same failure came back with ``signoff sim``
+under ``make -j 2``. ``flow/flow.tcl`` now clears MAKEFLAGS, MFLAGS,
+MAKELEVEL, MAKEOVERRIDES and MAKEFILES before it starts the flow, and the
+same run under ``make -j 2`` then met all three flow rows.
 
 3. Benches
 ==========

@@ -10,10 +10,16 @@ each working concrete cases by hand. Nothing was simulated in that review.
 The table below gives each finding, the case that fails, the fix that the
 design carries, and the bench or row that covers it now. A finding whose
 covering run is not built yet names the open item in ``signoff/pending``.
-Figures in the last column come from ``signoff sim`` runs of the benches
-named, on the schematic, on 2026-12-25. The ``signoff run`` of ``make test``
-in CI on the same day gave the same figures, apart from cpu_s of bench adc
-(1542, 1610 and 1395 s at tt, ss_cold and ff_hot).
+
+Every figure in the tables names its run and its view. "CI run" is the
+clean-clone run of ``make test`` on commit 68b2d50, in which bench
+trim, bench decision, bench adc and bench model simulate the comparator from
+the extraction of its layout and every other analog block from its
+schematic, and the kit cells of the comparator benches from the kit's layout
+with its extracted capacitance. Design benches (sampling, top_plate,
+dac_settle) are not run by CI. Their figures come from ``signoff sim`` runs
+at commit 2672e20, with the switch, array and drivers as schematics and the
+comparator as its extraction.
 
 .. list-table::
    :header-rows: 1
@@ -55,84 +61,91 @@ in CI on the same day gave the same figures, apart from cpu_s of bench adc
      - Serious
      - Unit of 30 fF, no termination, parasitic held to 30 plus or minus
        9 fF and written beside the cdac.
-     - Row dc_inputs at inputs 1 and 254 (bench adc, 0 LSB at tt, ss_cold
-       and ff_hot); estimate in ``cells/cdac.spice``.
+     - Row dc_inputs at inputs 1 and 254 (bench adc, CI run: 1 LSB at tt, 1 LSB at ss_cold, 1 LSB at ff_hot).
+       Whole top plate on the extraction 43.0 to 46.6 fF (bench top_plate,
+       commit 2672e20), listed as comparator_input_capacitance.
    * - R5
      - At ss_cold an NMOS VCM switch at 0.5 V has 0.58 V of drive against
        a 0.63 V threshold.
      - Serious
      - Long-channel VCM switch, loop time constant at most 1.1 ns.
-     - Row dc_inputs at ss_cold (bench adc, 0 LSB). The design bench
-       dac_settle is not built and is listed in ``signoff/pending``.
+     - Row dc_inputs at ss_cold (bench adc, CI run). MSB loop time
+       constant 0.45 ns and error 0.0001 LSB at 7.5 ns at ss_cold (bench
+       dac_settle, schematic, commit 2672e20).
    * - R6
      - Hold leakage of about 100 nA at ff_hot drops 4 to 6 mV over the
        conversion for inputs 1 and 254.
      - Serious
      - T-switches for sampling and for the TEST short, middle node at VCM.
-     - Row dc_inputs at ff_hot (bench adc, 0 LSB); hold leakage of
-       0.042 LSB over 150 ns at ff_hot in design bench sampling.
+     - Row dc_inputs at ff_hot (bench adc, CI run); hold leakage of
+       0.030 LSB over 150 ns at ff_hot (bench sampling, commit 2672e20).
    * - R7
      - 31 minimum MIM units add 70 fF to an integrating node and slow the
        decision to about 7.4 ns at ss_cold.
      - Serious
      - Trim unit of two minimum MIMs in series (about 1 fF).
      - Row decision_time at ss_cold with the array at its slowest code
-       (bench decision).
+       (bench decision on the extraction, CI run: 5.633 ns).
    * - R8
      - An NMOS far-plate switch on a node precharged to AVDD lets the
        floating plate fall below ground.
      - Minor
      - Far plates switched to the rail their node resets to, by the device
        type whose junctions stay reverse-biased.
-     - span_mv and step_mv against the designed capacitance (bench trim).
+     - span_mv and step_mv of bench trim on the extraction (CI run). The
+       span is short at ss_cold, listed as trim_span.
    * - R9
      - About 30 reset flip-flops at 50 MHz draw 47 to 57 uW before any gate
        toggles.
      - Minor
      - At most 28 storage cells, logic budget of 80 uW.
-     - Row power at tt (bench adc).
+     - Row power at tt (bench adc, CI run: 74.5 uW).
    * - R10
      - DONE defined as a change of CODE would never rise for repeated DC
        inputs.
      - Minor
      - DONE is high for the clock after every CODE load.
-     - RTL bench in ``tests/logic``; done_pulses printed by bench adc.
+     - Bench logic around the model and the RTL (CI run); done_pulses of
+       bench adc, eight at every corner (CI run).
    * - R11
      - A test frame that moves the bottom plates makes later votes depend
        on earlier ones.
      - Minor
      - Every en held low in test mode; seven votes, D7 to D1.
-     - RTL bench in ``tests/logic``; the votes recorded in each run file
-       of bench adc.
+     - Bench logic around the model (TEST holds every en low, CI run); the
+       votes recorded in each run file of bench adc.
    * - R12
      - The boosted gate reaches 2.2 to 2.3 V, over 1.5 V across a single
        pull-down device.
      - Minor
      - Cascoded pull-down, stress stated per terminal pair.
-     - stress_v of the design bench sampling, 1.60 V at ff_hot against
-       1.5 V, on the cascode. Open and listed in ``signoff/pending``.
+     - stress_v of bench sampling: 1.302, 1.177 and 1.473 V at tt,
+       ss_cold and ff_hot (commit 2672e20), after the delayed pull-down of
+       F3.
    * - B1
      - Sampling and bottom-plate settling at 0.25 LSB each push the DC
        total to 1.65 LSB.
      - Serious
      - Sampling within 0.1 LSB, bottom plates within 0.07 LSB.
-     - Row dc_inputs in the order 1, 254, 36, 219 at ss_cold (0 LSB);
-       settle_lsb of design bench sampling (0.127 LSB at ss_cold). The
-       design bench dac_settle is not built and is listed.
+     - Row dc_inputs in the order 1, 254, 36, 219 at ss_cold (CI run);
+       settle_lsb of bench sampling, 0.167 LSB at ss_cold (commit 2672e20,
+       listed as sampling_settling); bench dac_settle, 0.0001 LSB at ss_cold
+       (commit 2672e20).
    * - B2
      - An NMOS pair of 3.4 um2 a device adds 20 fF to each top plate.
      - Serious
      - PMOS input pair, component budgets on the top plate.
-     - Input capacitance written beside the comparator's input devices;
-       row dc_inputs at inputs 1 and 254.
+     - Bench top_plate on the extraction (commit 2672e20); row dc_inputs
+       at inputs 1 and 254 (CI run). Listed as
+       comparator_input_capacitance.
    * - B3
      - About 1,530 devices over 3 us could take 15 to 46 minutes a run.
      - Serious
      - At most 28 storage cells, search and conversions in one session,
        few saved nodes, first run timed.
-     - cpu_s printed by bench adc at each corner: 1557 s at tt, 1641 s
-       at ss_cold and 1412 s at ff_hot, over the 15 minutes. Listed in
-       ``signoff/pending`` with the attempts made.
+     - cpu_s printed by bench adc at each corner (CI run: 1574 s at tt, 1703 s at ss_cold, 1514 s at ff_hot),
+       over the 12 minutes of the budget. Listed as adc_run_time with the
+       attempts made.
 
 2. Second review of the plan
 ============================
@@ -160,8 +173,8 @@ the specification and the changed plan, with the findings in section 3.
        inputs are. The tester waits one frame before its first vote.
      - RTL bench in ``tests/logic`` (sample low in test mode), and bench
        adc, whose search runs with VINP at 1 V and VINN at 0 V. A search
-       that followed the input would end at code 0 or 31. It found code 15
-       at tt (``signoff sim`` of bench adc at tt).
+       that followed the input would end at code 0 or 31. It found
+       trim codes 17 at tt, 17 at ss_cold, 17 at ff_hot (CI run).
    * - S2
      - At the largest allowed step of 2.6 mV a three-sigma part of 5.4 mV
        reaches 4.04 mV at 125 C.
@@ -170,8 +183,8 @@ the specification and the changed plan, with the findings in section 3.
        1.6 mV, which allows 4.97 mV (3.1 sigma) at 125 C.
      - Row offset_after_trim at 125 C, ten samples at each corner (bench
        trim). The twenty-sample sigma run of bench offset on the
-       extraction (make offset-sigma) gives 1.728 mV, over the target and
-       listed in ``signoff/pending``.
+       extraction (make offset-sigma, commit 2672e20) gives 1.728 mV, over
+       the target and listed as offset_sigma_run.
 
 3. Review of the changed plan
 =============================
@@ -194,14 +207,16 @@ the specification and the changed plan, with the findings in section 3.
        ``option temp`` changes the temperature without a reset, so the
        mismatch draw stays.
      - Bench adc at ss_cold and ff_hot, whose search runs at 27 C and
-       whose conversions at -40 and 125 C read every input exactly.
+       whose conversions at -40 and 125 C power up a second time in the
+       same session (CI run).
    * - T2
      - The last trim bit arrives at the edge where the first conversion
        starts sampling, leaving less than the 38 ns window.
      - Minor
      - The conversion transient throws its first frame away; every
        conversion frame has its whole window.
-     - Bench adc (frame 1 after reset is not read).
+     - Bench adc, which throws away the first frame after each power-up
+       and the frame in which TEST falls (CI run).
    * - T3
      - At ss_cold the pair's common source sits near 1.0 V, leaving about
        80 mV for the tail switch and the current limiter.
@@ -209,7 +224,8 @@ the specification and the changed plan, with the findings in section 3.
      - Left to the comparator's sizing; the decision time row is judged
        at ss_cold. The first comparator took 6.90 ns there, and the tail
        mirror ratio was raised from 8 to 16 (design notes, section 1.4).
-     - Row decision_time at ss_cold (bench decision).
+     - Row decision_time at ss_cold (bench decision on the extraction,
+       CI run).
    * - T4
      - Sampling settling was reckoned single-ended; differentially it is
        0.14 LSB at ss_cold, not 0.07 LSB.
@@ -227,7 +243,7 @@ the specification and the changed plan, with the findings in section 3.
      - Minor
      - Bench trim also prints offset_untrimmed_mv, the mean of the trip
        points at codes 15 and 16, where the two arrays balance.
-     - Bench trim.
+     - Bench trim on the extraction (CI run).
    * - T6
      - With the half-step unit on the wrong node the search lands up to
        1.5 steps away.
@@ -235,7 +251,8 @@ the specification and the changed plan, with the findings in section 3.
      - The node is fixed together with the keep rule: raising the code
        raises the trip point, the unit lowers it by half a step, and a bit
        is kept when most votes are high.
-     - Tester cases of both signs (bench tester_check).
+     - Tester cases of both signs (bench tester_check on the extraction,
+       CI run).
 
 4. Review of the first build
 ============================
@@ -244,9 +261,8 @@ The first whole circuit was read as netlists and benches, run by its CI in a
 clean clone, and tried as a new user would, by reviewers with no part in it.
 Circuit cases were worked from the netlists and, where marked, one short run
 at one corner. The table below gives each finding with the fix that the
-design or its benches now carry and the run that covers it. Runs named
-``signoff sim`` were made one bench at one corner while building, on the
-schematic unless the extraction is named.
+design or its benches now carry and the run that covers it, named as in
+section 1.
 
 .. list-table::
    :header-rows: 1
@@ -264,9 +280,10 @@ schematic unless the extraction is named.
      - Serious
      - The shunt senses the switch gate itself through a small NMOS with
        its gate at AVDD and a minimum-length hold-up.
-     - shunt_wait_ns of bench sampling, with the real comparator on both
-       plates: 0.097, 0.162 and 0.062 ns at tt, ss_cold and ff_hot, and
-       0.09 to 0.16 ns at the four crossings.
+     - shunt_wait_ns of bench sampling, with the extracted comparator on
+       both plates: 0.097, 0.162 and 0.062 ns at tt, ss_cold and ff_hot
+       (commit 2672e20), and 0.09 to 0.16 ns at the four crossings
+       (``doc/crossings.rst``).
    * - F2
      - 38 um of T-switch leaves 0.33 LSB of differential charge on the
        array at ff_hot against 0.05 LSB.
@@ -274,8 +291,7 @@ schematic unless the extraction is named.
      - Eight sizings tried. 18 um outer and 10 um inner kept, because with
        the top-plate gain error it gives the smaller total error. Not met.
      - inject_lsb of bench sampling: 0.190, 0.096 and 0.305 LSB at tt,
-       ss_cold and ff_hot. Listed as sampling_injection in
-       ``signoff/pending``.
+       ss_cold and ff_hot (commit 2672e20). Listed as sampling_injection.
    * - F3
      - The gate pull-down starts with the grounding while the gate is at
        2.11 V, so its cascode sees 1.60 V.
@@ -283,7 +299,8 @@ schematic unless the extraction is named.
      - The pull-down waits for a delay chain after the grounding and is
        released by sample at once.
      - stress_v of bench sampling: 1.302, 1.177 and 1.473 V at tt,
-       ss_cold and ff_hot, and at most 1.473 V at the crossings.
+       ss_cold and ff_hot (commit 2672e20), and at most 1.473 V at the
+       crossings.
    * - F4
      - The comparator's input is 26.1 fF a side, so the top-plate parasitic
        is 41 to 43 fF against 30 plus or minus 9 fF.
@@ -297,8 +314,8 @@ schematic unless the extraction is named.
        which scales to about 1.90 to 2.31 mV on the extraction, over the
        plan's 1.8 mV, so the pair is kept (design notes, section 1.13).
      - Bench top_plate at tt, ss_cold and ff_hot, on the schematic and the
-       extraction, and bench offset over twenty samples for each pair
-       tried. Listed as comparator_input_capacitance.
+       extraction (commit 2672e20), and bench offset over twenty samples
+       for each pair tried. Listed as comparator_input_capacitance.
    * - F5
      - The noise deck drives half the differential and runs at the run's
        temperature, and the TEST short divides the search's source.
@@ -306,9 +323,9 @@ schematic unless the extraction is named.
      - The deck drives the full differential at 27 C and 1.2 V, and the
        source is divided by the transfer measured with TEST high.
      - ``tests/noise.test.tcl`` (4kTR of a kit resistor, which fails on a
-       factor of 2); vote_noise_uv and test_transfer of bench trim; one
-       sample's code the same at -40, 27 and 125 C (bench trim at tt, two
-       samples, schematic).
+       factor of 2); vote_noise_uv and test_transfer of bench trim (CI
+       run); one sample's code the same at -40, 27 and 125 C (bench trim
+       at tt, two samples, schematic, first build).
    * - F6
      - The tester case 0.1 mV inside a step boundary found the farther code
        with no vote noise in its bench.
@@ -317,9 +334,10 @@ schematic unless the extraction is named.
        points and the search in one transient, the TEST-high boundary lies
        0.03 to 0.08 mV below the midpoint on the schematic, and 0.129 mV
        below it on the extraction, where the case misses for that reason.
-     - half_step_mv of bench trim; bench tester_check at tt (6 passed on
-       the schematic, 4 passed and 2 listed misses on the extraction, each
-       pinned to its result).
+     - half_step_mv of bench trim (CI run); bench tester_check at tt on
+       the extraction (CI run: 4 passed, 2 listed misses), each miss pinned to its
+       result. The misses come from a half-step shift larger than half the
+       local step (design notes, section 3.9).
    * - F7
      - Own tests that cannot fail for the slip they target.
      - Serious
@@ -335,7 +353,8 @@ schematic unless the extraction is named.
      - Serious
      - The tests build into build/logic_tests.
      - ``tests/logic/run_tests.tcl`` in the CI run, where both benches run
-       in one ``signoff run``.
+       in one ``signoff run``. The logic bench builds into
+       build/logic_tests.
    * - F9
      - The trim span has 4.5% margin before extraction, and a series unit's
        middle node may cut the step by a third.
@@ -343,9 +362,8 @@ schematic unless the extraction is named.
      - Units joined at their top plates, a far-plate switch for each unit,
        fixed load removed, reference doubled and tail 24x. The span on the
        extraction is still short at ss_cold and -40 C.
-     - Row trim_span on the extraction, CI runs of 6b1f1ab and 2672e20: 15.02 mV at ss_cold and
-       -40 C, 18.62 mV at ss_cold and 27 C, 21.27 mV at tt and -40 C, and
-       at least 24.20 mV elsewhere. Listed with its attempts.
+     - Row trim_span on the extraction (CI run: 15.02 mV at ss_cold, -40 C, 18.62 mV at ss_cold, 27 C, 21.26 mV at tt, -40 C, at least 24.20 mV elsewhere). Listed with its
+       attempts.
    * - F10
      - make test took 193 CPU-minutes and does not fit a two-core CI.
      - Serious
@@ -355,17 +373,16 @@ schematic unless the extraction is named.
        300 ps each stalled one run, and KLU failed bench adc's operating
        point (design notes, section 3.11). The extraction made each run
        slower, and the budget is not met.
-     - The CPU total printed at the end of make test: 409.9 CPU-minutes
-       and 70.6 minutes on 8 cores (clean-clone CI run of 2672e20; 473.1
-       for the same benches in the run of 6b1f1ab). Listed as
-       trim_run_time, adc_run_time and cpu_budget.
+     - The CPU total printed at the end of make test (CI run:
+       @@CPU_TOTAL@@). Listed as trim_run_time, adc_run_time,
+       model_run_time and cpu_budget.
    * - F11
      - The com well and the boosted well carry no capacitance.
      - Minor
      - 6 fF on the boosted well of the switch. The com well cannot be
        carried by the extraction or the drawn schematic.
-     - Bench sampling; a schematic run with 20 fF on com (0.09 ns at
-       ss_cold). Listed as well_capacitance.
+     - Bench sampling; bench decision at ss_cold on the extraction with
+       31 fF on com (G10). Listed as well_capacitance.
    * - F12
      - The TEST short is not a T-switch and its on-resistance is nearer
        5 kohm.
@@ -374,7 +391,7 @@ schematic unless the extraction is named.
        path to VCM kept while TEST is high, and its measured resistance in
        the comment (4.0 kohm at tt).
      - Bench adc's search in test mode with VINP at 1 V and VINN at 0 V
-       (code 17 at tt and ss_cold on the extraction).
+       (CI run: trim codes 17 at tt, 17 at ss_cold, 17 at ff_hot).
    * - F13
      - The bias follows AVDD and ten samples never reach the three-sigma
        part.
@@ -395,16 +412,15 @@ schematic unless the extraction is named.
        step is 1.4 times the mean.
      - Minor
      - A far-plate switch for each unit.
-     - centre_step_mv of bench trim: 1.055 times the mean on the schematic.
-       On the extraction the centre step is 0.69 times the mean (1.12
-       against 1.61 mV), within the half step of the search.
+     - centre_step_mv of bench trim: 1.055 times the mean on the schematic
+       (first build). On the extraction the centre step is about 0.7 times
+       the mean (CI run: 1.04 to 1.18 against a mean of 1.60 mV at tt, 27 C).
    * - F15
      - The decision bench loads each output with one flip-flop and 3 fF.
      - Minor
      - Seven sg13g2_mux2_1 inputs and a sg13g2_dlhrq_1 on outp, one
        sg13g2_inv_1 on outn, 4 fF of route each.
-     - Row decision_time: 2.43, 5.63 and 1.58 ns at tt, ss_cold and
-       ff_hot on the extraction.
+     - Row decision_time on the extraction (CI run: 2.429 ns at tt, 5.633 ns at ss_cold, 1.583 ns at ff_hot).
    * - F16
      - No set-up or integration section, a silent 25-minute convert, a
        failed rerun that deletes the last good run, codes outside 0 to 31
@@ -419,12 +435,192 @@ schematic unless the extraction is named.
      - Bench adc stopped with 'timestep too small' in 2 of 5 runs on other
        inputs and samples.
      - Serious
-     - The search ran at reltol 1e-3. The whole session now runs at 1e-4,
-       with pin capacitances on the references and inputs and ramped
-       trim and test edges.
-     - make adc-sweep on the extracted comparator (``doc/adc_sweep.rst``):
-       all six runs, nominal and five samples at tt, converged and read
-       the twelve inputs within 1 LSB; the inputs 0.1 LSB from an edge at
-       3.1, 64.1, 191.9 and 250.9 LSB read the neighbouring code in every
-       run (top-plate gain error, listed as
-       comparator_input_capacitance).
+     - The whole session runs at reltol 1e-4 with pin capacitances on the
+       references and inputs and ramped trim and test edges. A later run
+       of a new sample stopped at the conversions' operating point, so no
+       transient of the bench starts from one: each powers up from zero
+       with uic (design notes, section 3.13).
+     - make adc-sweep on the extracted comparator over the nominal sample
+       and ten samples of seed_second_sweep (``doc/adc_sweep.rst``,
+       commit 2644463): the nominal sample and samples 1 and 2 powered up,
+       converged and read the twelve inputs within 1 LSB. The sweep was
+       stopped there to leave the cores to the CI run, so samples 3 to 10
+       are listed as adc_sweep_record.
+
+5. Review of the drawn comparator
+=================================
+
+The drawn comparator and its benches were read as layout, netlists and
+decks, its layout was extracted flat in a copy with the integrating and
+input nets split at their via joints, and CI was run again in a clean clone.
+G1 to G6 are carried by the compact redraw of the comparator, which is not
+built in this release, so their rows name the pending item that holds the
+measured figure. G7 to G11 are repairs of the benches and records.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - G1
+     - Each integrating node carries 44.5 and 46.1 fF of drawn wiring, so
+       the span at ss, 1.08 V and -40 C is 15.0 mV against 24 mV.
+     - Serious
+     - None yet. A compact drawing with the MIMs over or beside the pair
+       and latch and via stacks in place of trunks waits for the redraw.
+     - Row trim_span on the extraction (CI run, listed as trim_span).
+   * - G2
+     - An off unit's far node (1.32 fF) and middle node (0.87 fF) leave it
+       switching 0.37 of its 1.075 fF.
+     - Serious
+     - None yet, as G1.
+     - step_mv of bench trim against the unit's designed capacitance
+       (listed as trim_span).
+   * - G3
+     - A switch on the integrating-node side would spread the step from
+       0.50 to 1.57 of its tt value over the corners.
+     - Serious
+     - The far-plate switch is kept.
+     - step_mv of bench trim at every corner and temperature (CI run).
+   * - G4
+     - The step follows AVDD (-19% and +17% at 1.08 and 1.32 V), because
+       the tail source runs in triode.
+     - Serious
+     - None yet. A tail whose current does not follow AVDD - com waits for
+       the redraw. The model carries the measured supply term.
+     - Bench model's step at 27 C and 1.08, 1.2 and 1.32 V (listed as
+       trim_span).
+   * - G5
+     - latn carries 4.2 fF more than latp and intn 1.6 fF more than intp,
+       consistent with a mean untrimmed offset of -1.94 mV.
+     - Serious
+     - None yet. Mirror-image complementary nets wait for the redraw.
+     - make offset-sigma on the extraction (listed as offset_sigma_run).
+   * - G6
+     - The 20 um pair loads each input with about 21 fF and the drawing
+       adds 11.6 fF, so the top plate is 43.0 to 46.6 fF and inputs 1 and
+       254 read 0 and 255.
+     - Serious
+     - Budget revised to 24 fF for the comparator input. The drawing waits
+       for the redraw.
+     - Bench top_plate on the extraction; dc_inputs (CI run) and make
+       adc-sweep (listed as comparator_input_capacitance).
+   * - G7
+     - The noise deck carried the first cut's 400 um resistor and 16x tail,
+       so every search saw 1.29 times the noise.
+     - Serious
+     - The deck copies the bias, tail, tail switch and input pair from
+       ``cells/comparator.spice`` by instance name.
+     - ``tests/noise.test.tcl`` fails on a device that differs or is
+       missing. Vote noise at tt, 27 C and 1.2 V: 231.8 uV before and
+       183.4 uV after (the rig's noise procedures on the typical models),
+       and vote_noise_uv of bench trim in the CI run.
+   * - G8
+     - Bench tester_check passed a search one code off whenever the true
+       residual exceeded about 0.32 mV, and its runner accepted fewer cases.
+     - Serious
+     - Trip points at the held code and one code either side; a case
+       passes only when the held code's is the nearest. The runner needs
+       every case exactly once and fails on a listed miss that is missing
+       or passes.
+     - Bench tester_check at tt on the extraction (CI run: 4 passed, 2 listed misses);
+       ten cases of the runner in ``tests/tester.test.tcl``. Offset
+       19.1 mV is a new listed miss with its measured cause.
+   * - G9
+     - signoff labelled rows 'on the schematic' because the kit cells of
+       the benches had no layout key.
+     - Minor
+     - sg13g2_buf_1, sg13g2_inv_1, sg13g2_mux2_1 and sg13g2_dlhrq_1 have
+       [[cell]] entries with their extracted capacitance, and the
+       view_label item is dropped.
+     - ``signoff sim`` of bench trim at tt and 27 C, two samples, with and
+       without the entries: the same figures, 'met' against 'met on the
+       schematic', CPU 175.5 to 190.7 s against 173.6 to 194.3 s a run.
+       Bench decision at tt reads 2.4295 ns on the configured netlists.
+   * - G10
+     - The well's stand-in of 20 fF was run on the schematic, not on the
+       extraction with the 31 fF that the well is.
+     - Minor
+     - Bench decision at ss_cold on the extraction with 31 fF from com to
+       VSS, given through the cell's extracted key in a configuration made
+       for that run alone.
+     - 5.756 ns against 5.633 ns without it, 0.244 ns inside the row
+       (``signoff sim`` at ss_cold; design notes, section 4.3). Listed as
+       well_capacitance.
+   * - G11
+     - The review record stated old figures as current.
+     - Minor
+     - Every covering run above names its view and commit.
+       ``scripts/offset_sigma.tcl`` and ``tests/adc_sweep.tcl`` fail when
+       ``signoff sim`` fails.
+     - This table.
+
+6. Review of the revised plan
+=============================
+
+One reviewer read the specification and the plan as revised after G1 to
+G11. The plan was changed for each finding. Most of them bound the redraw,
+so their runs are those of the redraw.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - S1
+     - Mixed unit compositions make steps alternate between 2 and about 4
+       weights, and a release skew of 50 ps moves the centre step by 30 to
+       50%.
+     - Serious
+     - Every bit built of copies of one unit cell, far plates released
+       from one edge. Waits for the redraw.
+     - centre_step_mv and step_mv of bench trim (CI run).
+   * - S2
+     - Code 16 carries half a step, and 0.3 fF between the integrating
+       nodes is worth about 0.6 mV.
+     - Serious
+     - The untrimmed offset is the mean of codes 15 and 16 in benches trim,
+       offset and model. Node matching waits for the redraw.
+     - offset_untrimmed_mv of bench trim; make offset-sigma's mean.
+   * - S3
+     - At tt, 125 C and 1.2 V a pair that follows kT/q reaches 3.9 mV of
+       residual at an untrimmed offset of 4.5 mV.
+     - Serious
+     - k read from step_mv at every corner and temperature.
+     - step_mv and offset_after_mv in all 90 trim runs (CI run).
+   * - S4
+     - The parasitic does not scale with the MIM, and plate-to-plate
+       capacitance counts twice, so the DC table reached 1.56 LSB.
+     - Serious
+     - Cp in differential mode at most 36 fF, sampling line 0.14 LSB.
+     - Bench top_plate; make adc-sweep's code-edge inputs.
+   * - S5
+     - 90 trim runs at 30 s and three adc runs at 10 minutes already pass
+       120 CPU-minutes.
+     - Serious
+     - Budget of 180 CPU-minutes with a line a bench.
+     - make test's CPU total and each bench's cpu_s (listed as
+       cpu_budget).
+   * - M1
+     - Test frames and sampling.
+     - Minor
+     - Sampling is gated by TEST (first build).
+     - Logic bench around the model.
+   * - M2
+     - The half-step error belongs in the residual.
+     - Minor
+     - half_step_mv and half_step_error_mv printed by bench trim.
+     - Bench trim (CI run).
+   * - M3
+     - Edge units switch about 9% more.
+     - Minor
+     - A ring of dummy units around the trim array. Waits for the redraw.
+     - step_mv of bench trim (listed as trim_span).

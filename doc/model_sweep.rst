@@ -1,6 +1,8 @@
 Model records
 =============
 
+.. Written by scripts/model_sweep.tcl (make model-sweep) on commit 79d5428, with uncommitted changes.
+
 These records come from `make model-sweep`, which runs bench model with its
 records on at each corner over the mismatch samples of the table below. Each
 run simulates the array, the top plate and the extracted comparator at its

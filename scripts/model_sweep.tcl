@@ -95,8 +95,10 @@ proc mean {corner name} {
     return [expr {$total / $count}]
 }
 
+set tree [exec git -C $root describe --always --dirty=", with uncommitted changes"]
 set lines {}
 lappend lines "Model records" "=============" ""
+lappend lines ".. Written by scripts/model_sweep.tcl (make model-sweep) on commit $tree." ""
 lappend lines "These records come from \`make model-sweep\`, which runs bench model with its"
 lappend lines "records on at each corner over the mismatch samples of the table below. Each"
 lappend lines "run simulates the array, the top plate and the extracted comparator at its"

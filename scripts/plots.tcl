@@ -89,7 +89,7 @@ foreach dnl [dict get $linearity dnl_list] inl [lrange [dict get $linearity inl_
 close $channel
 
 gnuplot [format {
-set terminal pngcairo size 800,500 font ",10"
+set terminal pngcairo size 800,500 font ",10" noenhanced
 set output "%s"
 set multiplot layout 2,1
 set xrange [0:256]
@@ -132,7 +132,7 @@ if {$runs != 90} {
 }
 
 gnuplot [format {
-set terminal pngcairo size 800,500 font ",10"
+set terminal pngcairo size 800,500 font ",10" noenhanced
 set output "%s"
 set grid
 set xlabel "Temperature (C)"
