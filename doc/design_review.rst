@@ -374,7 +374,7 @@ section 1.
        point (design notes, section 3.11). The extraction made each run
        slower, and the budget is not met.
      - The CPU total printed at the end of make test (CI run:
-       @@CPU_TOTAL@@). Listed as trim_run_time, adc_run_time,
+       487.4 CPU-minutes and 85.0 minutes on 8 cores). Listed as trim_run_time, adc_run_time,
        model_run_time and cpu_budget.
    * - F11
      - The com well and the boosted well carry no capacitance.
