@@ -66,8 +66,8 @@ proc rig::open {} {
     #   sample 7, again near the end of the half-step searches; the other
     #   29 runs of the corner took 125 to 161 s (signoff sim, three at once).
     #   KLU gave the trip points of the default solver to 0.1 uV for 7 %
-    #   less CPU, but its operating point failed in bench adc, so it is not
-    #   used.
+    #   less CPU, but in bench adc it stopped at ss_cold with 'timestep too
+    #   small' at vref during the conversions, so it is not used.
     # 100 ps reads trip points within 0.04 mV of 25 ps and has run every
     # corner, temperature and sample of bench trim. reltol 1e-3 was tried
     # before and stopped with 'timestep too small' at ff_hot (floating far
@@ -314,8 +314,8 @@ proc rig::trip {at_code at_test low high} {
 # absolute temperature to within 0.75 to 1.1 times across the corners
 # (1.0 mV at ss_cold and -40 C, 2.1 mV at ff_hot and 125 C), so code 0 is
 # searched from 0.5 to 2 times the reach that the guess gives. The centre
-# step runs up to 1.4 times the mean, so 2.5 mV either side holds every
-# other code. A bracket that misses costs one wider search, not a figure.
+# step is 0.6 to 0.75 times the mean on the extraction (1.4 times on the
+# first schematic), so 2.5 mV either side holds every other code. A bracket that misses costs one wider search, not a figure.
 proc rig::code_trips {temperature codes} {
     set guess [expr {1.6 * ($temperature + 273.15) / 300.15}]
     set trips [dict create]
