@@ -9,7 +9,7 @@ YOSYS   ?= yosys
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 
-.PHONY: all logic layout rules generated test test-steps test-tcl test-logic test-tester convert signoff pending adc-sweep crossings offset-sigma clean model test-model model-sweep plots
+.PHONY: all logic layout rules node-caps test-node-caps generated test test-steps test-tcl test-logic test-tester convert signoff pending adc-sweep crossings offset-sigma clean model test-model model-sweep plots
 
 all: logic
 
@@ -49,13 +49,21 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # Draws build/layout/comparator.mag and .gds; both configurations read it
 layout: build/layout/comparator.mag
 
-build/layout/comparator.mag: layout/comparator.tcl
+build/layout/comparator.mag: layout/comparator.tcl cells/comparator.spice
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/comparator.tcl
 
 # LU.b and wide-metal spacing on the drawn comparator, then the script's own tests
 rules: layout
 	$(PYTHON) scripts/measure_rules.py build/layout/comparator.gds comparator
 	$(PYTHON) tests/rules/test_measure_rules.py
+
+# Wiring capacitance of the comparator's sensitive nets, from its extraction
+node-caps: layout
+	$(SIGNOFF) extract signoff/comparator.toml comparator
+	$(TCLSH) scripts/node_caps.tcl build/extracted/comparator.spice build/layout/comparator.mag
+
+test-node-caps:
+	$(TCLSH) tests/node_caps.test.tcl
 
 # ==============================================================================
 # Real-number model
@@ -146,7 +154,7 @@ signoff: logic layout model build/generated/cdac.spice pending
 	exit $$status
 
 # The trim cases and sign-off share the cores; the tests before them are short.
-test-steps: generated test-tcl test-logic test-model rules
+test-steps: generated test-tcl test-logic test-model rules test-node-caps node-caps
 	@$(MAKE) --no-print-directory -j 2 test-tester signoff
 
 # Recorded sweep of bench adc over twelve other inputs and ten mismatch

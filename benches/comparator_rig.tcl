@@ -284,11 +284,9 @@ proc rig::cycle {vid_mv} {
 # 0.05 mV is 1.3 % of the 3.9 mV limit and near the 0.04 mV by which the
 # 100 ps step limit moves a trip point (see rig::open); 0.02 mV cost two
 # decisions more a trip point.
-# A decision near the trip point follows the decisions before it, by a few
-# tens of uV at tt and by up to 0.6 mV at ff_hot and 125 C, where a run of
-# equal decisions pulls the next one the other way. A fresh operating point
-# for each decision does not remove it, because the latch and SR states of
-# the operating point follow the run before.
+# Every far plate is grounded while the comparator resets, so a decision
+# near the trip point moves with the ones before it by tens of uV at most
+# (rig::memory).
 # The first decision after a trim or test change trips up to about 1 mV off
 # (code 16 to 0 at tt), and a decision after a jump of the input keeps about
 # 7 % of the jump (rsource and the array over 10 ns). So cycles at the middle
@@ -305,6 +303,21 @@ proc rig::trip {at_code at_test low high} {
         cycle $middle
     }
     return [measure::trip_search rig::cycle $low $high 0.05 1.0]
+}
+
+# Trip point after four decisions of one sign less the trip point after four
+# of the other, in mV, at a code whose trip point is known. Every far plate
+# is grounded while the comparator resets, so what is left comes from the
+# latch and the input network.
+proc rig::memory {at_code trip_mv} {
+    set_code $at_code 0
+    foreach sign {1 -1} {
+        for {set run 0} {$run < 4} {incr run} {
+            cycle [expr {$trip_mv + 5.0 * $sign}]
+        }
+        lappend trips [measure::trip_search rig::cycle [expr {$trip_mv - 1.0}] [expr {$trip_mv + 1.0}] 0.05 1.0]
+    }
+    return [expr {[lindex $trips 0] - [lindex $trips 1]}]
 }
 
 # Trip points at code 16, code 0 and the codes given, in mV, under the

@@ -55,6 +55,7 @@ foreach at {16 15} {
 }
 set boundary_error [expr {[dict get $trips 16] + [lindex $half_steps 0] - 0.5 * ([dict get $trips 15] + [dict get $trips 16])}]
 
+set memory [rig::memory 31 [dict get $trips 31]]
 set after [dict get $trips $code]
 set figures [measure::trim_figures [dict get $trips 0] $before [dict get $trips 31]]
 set decisions $rig::decisions
@@ -79,5 +80,6 @@ puts [format "step_mv = %.4f" [dict get $figures step_mv]]
 puts [format "centre_step_mv = %.4f" [expr {[dict get $trips 16] - [dict get $trips 15]}]]
 puts [format "half_step_mv = %.4f" [expr {0.5 * ([lindex $half_steps 0] + [lindex $half_steps 1])}]]
 puts [format "half_step_error_mv = %.4f" $boundary_error]
+puts [format "decision_memory_mv = %.4f" $memory]
 puts [format "decisions = %d" $decisions]
 puts [format "cpu_s = %.1f" $cpu]

@@ -11,7 +11,7 @@
 * The reference current is set by rppd, not by the pair, so the tail stays in
 * its limit at ff_hot and the trim strength follows n kT/q.
 xmbias  pbias pbias avdd  avdd sg13_lv_pmos w=2u   l=1u    ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u  $ 1/24 of the tail, long for matching
-xrbias  pbias vss   vss        rppd         w=0.5u l=19.6u b=9                                   $ 200 um in ten segments, 5.8 uA at tt
+xrbias  pbias vss   vss        rppd         w=0.5u l=9.8u  b=9                                   $ 98 um in ten segments, 11.6 uA at tt
 xcbias1 pbias avdd  cap_cmim w=10u l=10u                                                         $ holds pbias against the tail's gate kick
 xcbias2 pbias avdd  cap_cmim w=10u l=10u
 
@@ -19,37 +19,82 @@ xcbias2 pbias avdd  cap_cmim w=10u l=10u
 * Clock and control buffers
 * ------------------------------------------------------------------------------
 
-* two inverters: clkd drives the tail switch and four reset devices
-xmck1n  clkb  clk   vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmck1p  clkb  clk   avdd  avdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmck2n  clkd  clkb  vss   vss  sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xmck2p  clkd  clkb  avdd  avdd sg13_lv_pmos w=3u   l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* clkb drives the eleven far-plate NAND gates; clkd, which drives the tail
+* switch and four reset devices, follows it through three more inverters, so
+* the plates are released before the tail turns on
+xmck1n  clkb  clk   vss   vss  sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmck1p  clkb  clk   avdd  avdd sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmck3n  cdel1 clkb  vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmck3p  cdel1 clkb  avdd  avdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmck4n  cdel2 cdel1 vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmck4p  cdel2 cdel1 avdd  avdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmck2n  clkd  cdel2 vss   vss  sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xmck2p  clkd  cdel2 avdd  avdd sg13_lv_pmos w=3u   l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 xmts1n  testb test  vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmts1p  testb test  avdd  avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xmts2n  testd testb vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmts2p  testd testb avdd  avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-xmt01n  tb0   trim0 vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmt01p  tb0   trim0 avdd  avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmt02n  td0   tb0   vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmt02p  td0   tb0   avdd  avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmt11n  tb1   trim1 vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmt11p  tb1   trim1 avdd  avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmt12n  td1   tb1   vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmt12p  td1   tb1   avdd  avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmt21n  tb2   trim2 vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmt21p  tb2   trim2 avdd  avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmt22n  td2   tb2   vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmt22p  td2   tb2   avdd  avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmt31n  tb3   trim3 vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmt31p  tb3   trim3 avdd  avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmt32n  td3   tb3   vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmt32p  td3   tb3   avdd  avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmt41n  tb4   trim4 vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmt41p  tb4   trim4 avdd  avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmt42n  td4   tb4   vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmt42p  td4   tb4   avdd  avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* Far-plate gates. Each bit has one inverter and two NAND gates with clkb:
+* gp = NOT trim OR reset for the inp side, gn = trim OR reset for the inn
+* side, so every plate is held at vss while clk is high and the off ones are
+* released together when clkb rises. The NAND gates of bits 3 and 4 are two
+* and four times wider, as their switches are 8 and 16 times bit 0's.
+xmt0in  tb0   trim0 vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmt0ip  tb0   trim0 avdd  avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmg0pa  gp0   trim0 xgp0  vss  sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmg0pb  xgp0  clkb  vss   vss  sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmg0pc  gp0   trim0 avdd  avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmg0pd  gp0   clkb  avdd  avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmg0na  gn0   tb0   xgn0  vss  sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmg0nb  xgn0  clkb  vss   vss  sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmg0nc  gn0   tb0   avdd  avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmg0nd  gn0   clkb  avdd  avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmt1in  tb1   trim1 vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmt1ip  tb1   trim1 avdd  avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmg1pa  gp1   trim1 xgp1  vss  sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmg1pb  xgp1  clkb  vss   vss  sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmg1pc  gp1   trim1 avdd  avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmg1pd  gp1   clkb  avdd  avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmg1na  gn1   tb1   xgn1  vss  sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmg1nb  xgn1  clkb  vss   vss  sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmg1nc  gn1   tb1   avdd  avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmg1nd  gn1   clkb  avdd  avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmt2in  tb2   trim2 vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmt2ip  tb2   trim2 avdd  avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmg2pa  gp2   trim2 xgp2  vss  sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmg2pb  xgp2  clkb  vss   vss  sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmg2pc  gp2   trim2 avdd  avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmg2pd  gp2   clkb  avdd  avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmg2na  gn2   tb2   xgn2  vss  sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmg2nb  xgn2  clkb  vss   vss  sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmg2nc  gn2   tb2   avdd  avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmg2nd  gn2   clkb  avdd  avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmt3in  tb3   trim3 vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmt3ip  tb3   trim3 avdd  avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmg3pa  gp3   trim3 xgp3  vss  sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xmg3pb  xgp3  clkb  vss   vss  sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xmg3pc  gp3   trim3 avdd  avdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xmg3pd  gp3   clkb  avdd  avdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xmg3na  gn3   tb3   xgn3  vss  sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xmg3nb  xgn3  clkb  vss   vss  sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xmg3nc  gn3   tb3   avdd  avdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xmg3nd  gn3   clkb  avdd  avdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xmt4in  tb4   trim4 vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmt4ip  tb4   trim4 avdd  avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmg4pa  gp4   trim4 xgp4  vss  sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xmg4pb  xgp4  clkb  vss   vss  sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xmg4pc  gp4   trim4 avdd  avdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xmg4pd  gp4   clkb  avdd  avdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xmg4na  gn4   tb4   xgn4  vss  sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xmg4nb  xgn4  clkb  vss   vss  sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xmg4nc  gn4   tb4   avdd  avdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xmg4nd  gn4   clkb  avdd  avdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xmghna   gh     testb xgh   vss  sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmghnb   xgh    clkb  vss   vss  sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmghpc   gh     testb avdd  avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmghpd   gh     clkb  avdd  avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * ------------------------------------------------------------------------------
 * Input short
@@ -73,9 +118,10 @@ xmshc   tmid  testd vcm   vss  sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34
 * ------------------------------------------------------------------------------
 
 * tail
-* The drawn wiring loads the latch nodes, so the tail carries 24 times a
-* 5.8 uA reference. Sixteen times 3.2 uA took 7.1 ns at ss_cold on the
-* extracted layout.
+* The tail carries 24 times an 11.6 uA reference. Twice 5.8 uA cut the
+* decision at ss_cold from 4.21 to 3.84 ns with lumped loads. The source runs
+* in triode while the pair integrates, so the trim step follows AVDD (design
+* notes, supply term of the step).
 xmcs    tail  pbias avdd  avdd sg13_lv_pmos w=48u  l=1u    ng=24 as=10.88p ad=9.12p ps=70.88u pd=57.12u $ 24x the reference
 xmsw    com   clkd  tail  avdd sg13_lv_pmos w=8u   l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
@@ -106,211 +152,169 @@ xmrln   latn  clkd  vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17
 * Trim arrays
 * ------------------------------------------------------------------------------
 
-* A unit is two 1.15 x 1.14 um MIMs in series, about 1 fF, joined at their
-* top plates because that plate carries the least capacitance to vss. Each
-* unit has its own far-plate switch beside it, so that every off unit leaves
-* the same drain junction and plate in series whatever its bit.
-* Integrating nodes reset to vss, so every far plate is switched to vss by
-* NMOS. An off plate then rides up with its node and its junction stays
-* reverse-biased.
+* A unit is two 1.4 x 1.4 um MIMs in series, about 1.6 fF, joined at their
+* top plates, which carry the least capacitance to vss. Bit k is 2^k units
+* whose far plates are joined, each unit with its own 0.3 um switch under its
+* far MIM, given here as one switch of 2^k times 0.3 um. A switch for a whole
+* plate left bit 0 with a plate's drain and tab for one unit, so the bits were
+* not binary (design notes, shared far plates). The half-step unit and its
+* held-off copy are copies of bit 0. Minimum MIMs in series leave the span
+* short at ss_cold and single MIMs give twice the step that it needs (design
+* notes, trim unit and switching); the side sets the step.
+* An off bit's plate floats and rides up with its node; an on bit's plate is
+* held at vss. Every plate is held at vss while the comparator resets (gate =
+* bit OR reset, the NAND gates above) and the off ones are released by clkb
+* rising, ahead of clkd, which turns the tail on.
 
-* inn side, c units
-xcn0a    mn0a   intn   cap_cmim w=1.15u l=1.14u
-xcn0b    mn0a   fn0a   cap_cmim w=1.15u l=1.14u
-xmsn0a   fn0a   td0    vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u
-xcn1a    mn1a   intn   cap_cmim w=1.15u l=1.14u
-xcn1b    mn1a   fn1a   cap_cmim w=1.15u l=1.14u
-xmsn1a   fn1a   td1    vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u
-xcn1c    mn1c   intn   cap_cmim w=1.15u l=1.14u
-xcn1d    mn1c   fn1c   cap_cmim w=1.15u l=1.14u
-xmsn1c   fn1c   td1    vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u
-xcn2a    mn2a   intn   cap_cmim w=1.15u l=1.14u
-xcn2b    mn2a   fn2a   cap_cmim w=1.15u l=1.14u
-xmsn2a   fn2a   td2    vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u
-xcn2c    mn2c   intn   cap_cmim w=1.15u l=1.14u
-xcn2d    mn2c   fn2c   cap_cmim w=1.15u l=1.14u
-xmsn2c   fn2c   td2    vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u
-xcn2e    mn2e   intn   cap_cmim w=1.15u l=1.14u
-xcn2f    mn2e   fn2e   cap_cmim w=1.15u l=1.14u
-xmsn2e   fn2e   td2    vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u
-xcn2g    mn2g   intn   cap_cmim w=1.15u l=1.14u
-xcn2h    mn2g   fn2g   cap_cmim w=1.15u l=1.14u
-xmsn2g   fn2g   td2    vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u
-xcn3a    mn3a   intn   cap_cmim w=1.15u l=1.14u
-xcn3b    mn3a   fn3a   cap_cmim w=1.15u l=1.14u
-xmsn3a   fn3a   td3    vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u
-xcn3c    mn3c   intn   cap_cmim w=1.15u l=1.14u
-xcn3d    mn3c   fn3c   cap_cmim w=1.15u l=1.14u
-xmsn3c   fn3c   td3    vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u
-xcn3e    mn3e   intn   cap_cmim w=1.15u l=1.14u
-xcn3f    mn3e   fn3e   cap_cmim w=1.15u l=1.14u
-xmsn3e   fn3e   td3    vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u
-xcn3g    mn3g   intn   cap_cmim w=1.15u l=1.14u
-xcn3h    mn3g   fn3g   cap_cmim w=1.15u l=1.14u
-xmsn3g   fn3g   td3    vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u
-xcn3i    mn3i   intn   cap_cmim w=1.15u l=1.14u
-xcn3j    mn3i   fn3i   cap_cmim w=1.15u l=1.14u
-xmsn3i   fn3i   td3    vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u
-xcn3k    mn3k   intn   cap_cmim w=1.15u l=1.14u
-xcn3l    mn3k   fn3k   cap_cmim w=1.15u l=1.14u
-xmsn3k   fn3k   td3    vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u
-xcn3m    mn3m   intn   cap_cmim w=1.15u l=1.14u
-xcn3n    mn3m   fn3m   cap_cmim w=1.15u l=1.14u
-xmsn3m   fn3m   td3    vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u
-xcn3o    mn3o   intn   cap_cmim w=1.15u l=1.14u
-xcn3p    mn3o   fn3o   cap_cmim w=1.15u l=1.14u
-xmsn3o   fn3o   td3    vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u
-xcn4a    mn4a   intn   cap_cmim w=1.15u l=1.14u
-xcn4b    mn4a   fn4a   cap_cmim w=1.15u l=1.14u
-xmsn4a   fn4a   td4    vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u
-xcn4c    mn4c   intn   cap_cmim w=1.15u l=1.14u
-xcn4d    mn4c   fn4c   cap_cmim w=1.15u l=1.14u
-xmsn4c   fn4c   td4    vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u
-xcn4e    mn4e   intn   cap_cmim w=1.15u l=1.14u
-xcn4f    mn4e   fn4e   cap_cmim w=1.15u l=1.14u
-xmsn4e   fn4e   td4    vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u
-xcn4g    mn4g   intn   cap_cmim w=1.15u l=1.14u
-xcn4h    mn4g   fn4g   cap_cmim w=1.15u l=1.14u
-xmsn4g   fn4g   td4    vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u
-xcn4i    mn4i   intn   cap_cmim w=1.15u l=1.14u
-xcn4j    mn4i   fn4i   cap_cmim w=1.15u l=1.14u
-xmsn4i   fn4i   td4    vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u
-xcn4k    mn4k   intn   cap_cmim w=1.15u l=1.14u
-xcn4l    mn4k   fn4k   cap_cmim w=1.15u l=1.14u
-xmsn4k   fn4k   td4    vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u
-xcn4m    mn4m   intn   cap_cmim w=1.15u l=1.14u
-xcn4n    mn4m   fn4m   cap_cmim w=1.15u l=1.14u
-xmsn4m   fn4m   td4    vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u
-xcn4o    mn4o   intn   cap_cmim w=1.15u l=1.14u
-xcn4p    mn4o   fn4o   cap_cmim w=1.15u l=1.14u
-xmsn4o   fn4o   td4    vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u
-xcn4q    mn4q   intn   cap_cmim w=1.15u l=1.14u
-xcn4r    mn4q   fn4q   cap_cmim w=1.15u l=1.14u
-xmsn4q   fn4q   td4    vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u
-xcn4s    mn4s   intn   cap_cmim w=1.15u l=1.14u
-xcn4t    mn4s   fn4s   cap_cmim w=1.15u l=1.14u
-xmsn4s   fn4s   td4    vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u
-xcn4u    mn4u   intn   cap_cmim w=1.15u l=1.14u
-xcn4v    mn4u   fn4u   cap_cmim w=1.15u l=1.14u
-xmsn4u   fn4u   td4    vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u
-xcn4w    mn4w   intn   cap_cmim w=1.15u l=1.14u
-xcn4x    mn4w   fn4w   cap_cmim w=1.15u l=1.14u
-xmsn4w   fn4w   td4    vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u
-xcn4y    mn4y   intn   cap_cmim w=1.15u l=1.14u
-xcn4z    mn4y   fn4y   cap_cmim w=1.15u l=1.14u
-xmsn4y   fn4y   td4    vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u
-xcn4aa   mn4aa  intn   cap_cmim w=1.15u l=1.14u
-xcn4ab   mn4aa  fn4aa  cap_cmim w=1.15u l=1.14u
-xmsn4aa  fn4aa  td4    vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u
-xcn4ac   mn4ac  intn   cap_cmim w=1.15u l=1.14u
-xcn4ad   mn4ac  fn4ac  cap_cmim w=1.15u l=1.14u
-xmsn4ac  fn4ac  td4    vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u
-xcn4ae   mn4ae  intn   cap_cmim w=1.15u l=1.14u
-xcn4af   mn4ae  fn4ae  cap_cmim w=1.15u l=1.14u
-xmsn4ae  fn4ae  td4    vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u
+* inn side: bit k is 2^k units on plate fnk, on when trim k is 1
+xcn0ai  mn0a   intn  cap_cmim w=1.4u l=1.4u
+xcn0af  mn0a   fn0   cap_cmim w=1.4u l=1.4u
+xmsn0   fn0   gn0   vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u $ 0.3 um a unit
+xcn1ai  mn1a   intn  cap_cmim w=1.4u l=1.4u
+xcn1af  mn1a   fn1   cap_cmim w=1.4u l=1.4u
+xcn1bi  mn1b   intn  cap_cmim w=1.4u l=1.4u
+xcn1bf  mn1b   fn1   cap_cmim w=1.4u l=1.4u
+xmsn1   fn1   gn1   vss   vss  sg13_lv_nmos w=0.6u l=0.13u ng=2 as=0.204p ad=0.102p ps=2.56u pd=1.28u $ 0.3 um a unit
+xcn2ai  mn2a   intn  cap_cmim w=1.4u l=1.4u
+xcn2af  mn2a   fn2   cap_cmim w=1.4u l=1.4u
+xcn2bi  mn2b   intn  cap_cmim w=1.4u l=1.4u
+xcn2bf  mn2b   fn2   cap_cmim w=1.4u l=1.4u
+xcn2ci  mn2c   intn  cap_cmim w=1.4u l=1.4u
+xcn2cf  mn2c   fn2   cap_cmim w=1.4u l=1.4u
+xcn2di  mn2d   intn  cap_cmim w=1.4u l=1.4u
+xcn2df  mn2d   fn2   cap_cmim w=1.4u l=1.4u
+xmsn2   fn2   gn2   vss   vss  sg13_lv_nmos w=1.2u l=0.13u ng=2 as=0.408p ad=0.204p ps=3.76u pd=1.88u $ 0.3 um a unit
+xcn3ai  mn3a   intn  cap_cmim w=1.4u l=1.4u
+xcn3af  mn3a   fn3   cap_cmim w=1.4u l=1.4u
+xcn3bi  mn3b   intn  cap_cmim w=1.4u l=1.4u
+xcn3bf  mn3b   fn3   cap_cmim w=1.4u l=1.4u
+xcn3ci  mn3c   intn  cap_cmim w=1.4u l=1.4u
+xcn3cf  mn3c   fn3   cap_cmim w=1.4u l=1.4u
+xcn3di  mn3d   intn  cap_cmim w=1.4u l=1.4u
+xcn3df  mn3d   fn3   cap_cmim w=1.4u l=1.4u
+xcn3ei  mn3e   intn  cap_cmim w=1.4u l=1.4u
+xcn3ef  mn3e   fn3   cap_cmim w=1.4u l=1.4u
+xcn3fi  mn3f   intn  cap_cmim w=1.4u l=1.4u
+xcn3ff  mn3f   fn3   cap_cmim w=1.4u l=1.4u
+xcn3gi  mn3g   intn  cap_cmim w=1.4u l=1.4u
+xcn3gf  mn3g   fn3   cap_cmim w=1.4u l=1.4u
+xcn3hi  mn3h   intn  cap_cmim w=1.4u l=1.4u
+xcn3hf  mn3h   fn3   cap_cmim w=1.4u l=1.4u
+xmsn3   fn3   gn3   vss   vss  sg13_lv_nmos w=2.4u l=0.13u ng=2 as=0.816p ad=0.408p ps=6.16u pd=3.08u $ 0.3 um a unit
+xcn4ai  mn4a   intn  cap_cmim w=1.4u l=1.4u
+xcn4af  mn4a   fn4   cap_cmim w=1.4u l=1.4u
+xcn4bi  mn4b   intn  cap_cmim w=1.4u l=1.4u
+xcn4bf  mn4b   fn4   cap_cmim w=1.4u l=1.4u
+xcn4ci  mn4c   intn  cap_cmim w=1.4u l=1.4u
+xcn4cf  mn4c   fn4   cap_cmim w=1.4u l=1.4u
+xcn4di  mn4d   intn  cap_cmim w=1.4u l=1.4u
+xcn4df  mn4d   fn4   cap_cmim w=1.4u l=1.4u
+xcn4ei  mn4e   intn  cap_cmim w=1.4u l=1.4u
+xcn4ef  mn4e   fn4   cap_cmim w=1.4u l=1.4u
+xcn4fi  mn4f   intn  cap_cmim w=1.4u l=1.4u
+xcn4ff  mn4f   fn4   cap_cmim w=1.4u l=1.4u
+xcn4gi  mn4g   intn  cap_cmim w=1.4u l=1.4u
+xcn4gf  mn4g   fn4   cap_cmim w=1.4u l=1.4u
+xcn4hi  mn4h   intn  cap_cmim w=1.4u l=1.4u
+xcn4hf  mn4h   fn4   cap_cmim w=1.4u l=1.4u
+xcn4ii  mn4i   intn  cap_cmim w=1.4u l=1.4u
+xcn4if  mn4i   fn4   cap_cmim w=1.4u l=1.4u
+xcn4ji  mn4j   intn  cap_cmim w=1.4u l=1.4u
+xcn4jf  mn4j   fn4   cap_cmim w=1.4u l=1.4u
+xcn4ki  mn4k   intn  cap_cmim w=1.4u l=1.4u
+xcn4kf  mn4k   fn4   cap_cmim w=1.4u l=1.4u
+xcn4li  mn4l   intn  cap_cmim w=1.4u l=1.4u
+xcn4lf  mn4l   fn4   cap_cmim w=1.4u l=1.4u
+xcn4mi  mn4m   intn  cap_cmim w=1.4u l=1.4u
+xcn4mf  mn4m   fn4   cap_cmim w=1.4u l=1.4u
+xcn4ni  mn4n   intn  cap_cmim w=1.4u l=1.4u
+xcn4nf  mn4n   fn4   cap_cmim w=1.4u l=1.4u
+xcn4oi  mn4o   intn  cap_cmim w=1.4u l=1.4u
+xcn4of  mn4o   fn4   cap_cmim w=1.4u l=1.4u
+xcn4pi  mn4p   intn  cap_cmim w=1.4u l=1.4u
+xcn4pf  mn4p   fn4   cap_cmim w=1.4u l=1.4u
+xmsn4   fn4   gn4   vss   vss  sg13_lv_nmos w=4.8u l=0.13u ng=2 as=1.632p ad=0.816p ps=10.96u pd=5.48u $ 0.3 um a unit
 
-* inp side, 31 - c units
-xcp0a    mp0a   intp   cap_cmim w=1.15u l=1.14u
-xcp0b    mp0a   fp0a   cap_cmim w=1.15u l=1.14u
-xmsp0a   fp0a   tb0    vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u
-xcp1a    mp1a   intp   cap_cmim w=1.15u l=1.14u
-xcp1b    mp1a   fp1a   cap_cmim w=1.15u l=1.14u
-xmsp1a   fp1a   tb1    vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u
-xcp1c    mp1c   intp   cap_cmim w=1.15u l=1.14u
-xcp1d    mp1c   fp1c   cap_cmim w=1.15u l=1.14u
-xmsp1c   fp1c   tb1    vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u
-xcp2a    mp2a   intp   cap_cmim w=1.15u l=1.14u
-xcp2b    mp2a   fp2a   cap_cmim w=1.15u l=1.14u
-xmsp2a   fp2a   tb2    vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u
-xcp2c    mp2c   intp   cap_cmim w=1.15u l=1.14u
-xcp2d    mp2c   fp2c   cap_cmim w=1.15u l=1.14u
-xmsp2c   fp2c   tb2    vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u
-xcp2e    mp2e   intp   cap_cmim w=1.15u l=1.14u
-xcp2f    mp2e   fp2e   cap_cmim w=1.15u l=1.14u
-xmsp2e   fp2e   tb2    vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u
-xcp2g    mp2g   intp   cap_cmim w=1.15u l=1.14u
-xcp2h    mp2g   fp2g   cap_cmim w=1.15u l=1.14u
-xmsp2g   fp2g   tb2    vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u
-xcp3a    mp3a   intp   cap_cmim w=1.15u l=1.14u
-xcp3b    mp3a   fp3a   cap_cmim w=1.15u l=1.14u
-xmsp3a   fp3a   tb3    vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u
-xcp3c    mp3c   intp   cap_cmim w=1.15u l=1.14u
-xcp3d    mp3c   fp3c   cap_cmim w=1.15u l=1.14u
-xmsp3c   fp3c   tb3    vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u
-xcp3e    mp3e   intp   cap_cmim w=1.15u l=1.14u
-xcp3f    mp3e   fp3e   cap_cmim w=1.15u l=1.14u
-xmsp3e   fp3e   tb3    vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u
-xcp3g    mp3g   intp   cap_cmim w=1.15u l=1.14u
-xcp3h    mp3g   fp3g   cap_cmim w=1.15u l=1.14u
-xmsp3g   fp3g   tb3    vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u
-xcp3i    mp3i   intp   cap_cmim w=1.15u l=1.14u
-xcp3j    mp3i   fp3i   cap_cmim w=1.15u l=1.14u
-xmsp3i   fp3i   tb3    vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u
-xcp3k    mp3k   intp   cap_cmim w=1.15u l=1.14u
-xcp3l    mp3k   fp3k   cap_cmim w=1.15u l=1.14u
-xmsp3k   fp3k   tb3    vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u
-xcp3m    mp3m   intp   cap_cmim w=1.15u l=1.14u
-xcp3n    mp3m   fp3m   cap_cmim w=1.15u l=1.14u
-xmsp3m   fp3m   tb3    vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u
-xcp3o    mp3o   intp   cap_cmim w=1.15u l=1.14u
-xcp3p    mp3o   fp3o   cap_cmim w=1.15u l=1.14u
-xmsp3o   fp3o   tb3    vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u
-xcp4a    mp4a   intp   cap_cmim w=1.15u l=1.14u
-xcp4b    mp4a   fp4a   cap_cmim w=1.15u l=1.14u
-xmsp4a   fp4a   tb4    vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u
-xcp4c    mp4c   intp   cap_cmim w=1.15u l=1.14u
-xcp4d    mp4c   fp4c   cap_cmim w=1.15u l=1.14u
-xmsp4c   fp4c   tb4    vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u
-xcp4e    mp4e   intp   cap_cmim w=1.15u l=1.14u
-xcp4f    mp4e   fp4e   cap_cmim w=1.15u l=1.14u
-xmsp4e   fp4e   tb4    vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u
-xcp4g    mp4g   intp   cap_cmim w=1.15u l=1.14u
-xcp4h    mp4g   fp4g   cap_cmim w=1.15u l=1.14u
-xmsp4g   fp4g   tb4    vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u
-xcp4i    mp4i   intp   cap_cmim w=1.15u l=1.14u
-xcp4j    mp4i   fp4i   cap_cmim w=1.15u l=1.14u
-xmsp4i   fp4i   tb4    vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u
-xcp4k    mp4k   intp   cap_cmim w=1.15u l=1.14u
-xcp4l    mp4k   fp4k   cap_cmim w=1.15u l=1.14u
-xmsp4k   fp4k   tb4    vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u
-xcp4m    mp4m   intp   cap_cmim w=1.15u l=1.14u
-xcp4n    mp4m   fp4m   cap_cmim w=1.15u l=1.14u
-xmsp4m   fp4m   tb4    vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u
-xcp4o    mp4o   intp   cap_cmim w=1.15u l=1.14u
-xcp4p    mp4o   fp4o   cap_cmim w=1.15u l=1.14u
-xmsp4o   fp4o   tb4    vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u
-xcp4q    mp4q   intp   cap_cmim w=1.15u l=1.14u
-xcp4r    mp4q   fp4q   cap_cmim w=1.15u l=1.14u
-xmsp4q   fp4q   tb4    vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u
-xcp4s    mp4s   intp   cap_cmim w=1.15u l=1.14u
-xcp4t    mp4s   fp4s   cap_cmim w=1.15u l=1.14u
-xmsp4s   fp4s   tb4    vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u
-xcp4u    mp4u   intp   cap_cmim w=1.15u l=1.14u
-xcp4v    mp4u   fp4u   cap_cmim w=1.15u l=1.14u
-xmsp4u   fp4u   tb4    vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u
-xcp4w    mp4w   intp   cap_cmim w=1.15u l=1.14u
-xcp4x    mp4w   fp4w   cap_cmim w=1.15u l=1.14u
-xmsp4w   fp4w   tb4    vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u
-xcp4y    mp4y   intp   cap_cmim w=1.15u l=1.14u
-xcp4z    mp4y   fp4y   cap_cmim w=1.15u l=1.14u
-xmsp4y   fp4y   tb4    vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u
-xcp4aa   mp4aa  intp   cap_cmim w=1.15u l=1.14u
-xcp4ab   mp4aa  fp4aa  cap_cmim w=1.15u l=1.14u
-xmsp4aa  fp4aa  tb4    vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u
-xcp4ac   mp4ac  intp   cap_cmim w=1.15u l=1.14u
-xcp4ad   mp4ac  fp4ac  cap_cmim w=1.15u l=1.14u
-xmsp4ac  fp4ac  tb4    vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u
-xcp4ae   mp4ae  intp   cap_cmim w=1.15u l=1.14u
-xcp4af   mp4ae  fp4ae  cap_cmim w=1.15u l=1.14u
-xmsp4ae  fp4ae  tb4    vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u
+* inp side: bit k is 2^k units on plate fpk, on when trim k is 0
+xcp0ai  mp0a   intp  cap_cmim w=1.4u l=1.4u
+xcp0af  mp0a   fp0   cap_cmim w=1.4u l=1.4u
+xmsp0   fp0   gp0   vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u $ 0.3 um a unit
+xcp1ai  mp1a   intp  cap_cmim w=1.4u l=1.4u
+xcp1af  mp1a   fp1   cap_cmim w=1.4u l=1.4u
+xcp1bi  mp1b   intp  cap_cmim w=1.4u l=1.4u
+xcp1bf  mp1b   fp1   cap_cmim w=1.4u l=1.4u
+xmsp1   fp1   gp1   vss   vss  sg13_lv_nmos w=0.6u l=0.13u ng=2 as=0.204p ad=0.102p ps=2.56u pd=1.28u $ 0.3 um a unit
+xcp2ai  mp2a   intp  cap_cmim w=1.4u l=1.4u
+xcp2af  mp2a   fp2   cap_cmim w=1.4u l=1.4u
+xcp2bi  mp2b   intp  cap_cmim w=1.4u l=1.4u
+xcp2bf  mp2b   fp2   cap_cmim w=1.4u l=1.4u
+xcp2ci  mp2c   intp  cap_cmim w=1.4u l=1.4u
+xcp2cf  mp2c   fp2   cap_cmim w=1.4u l=1.4u
+xcp2di  mp2d   intp  cap_cmim w=1.4u l=1.4u
+xcp2df  mp2d   fp2   cap_cmim w=1.4u l=1.4u
+xmsp2   fp2   gp2   vss   vss  sg13_lv_nmos w=1.2u l=0.13u ng=2 as=0.408p ad=0.204p ps=3.76u pd=1.88u $ 0.3 um a unit
+xcp3ai  mp3a   intp  cap_cmim w=1.4u l=1.4u
+xcp3af  mp3a   fp3   cap_cmim w=1.4u l=1.4u
+xcp3bi  mp3b   intp  cap_cmim w=1.4u l=1.4u
+xcp3bf  mp3b   fp3   cap_cmim w=1.4u l=1.4u
+xcp3ci  mp3c   intp  cap_cmim w=1.4u l=1.4u
+xcp3cf  mp3c   fp3   cap_cmim w=1.4u l=1.4u
+xcp3di  mp3d   intp  cap_cmim w=1.4u l=1.4u
+xcp3df  mp3d   fp3   cap_cmim w=1.4u l=1.4u
+xcp3ei  mp3e   intp  cap_cmim w=1.4u l=1.4u
+xcp3ef  mp3e   fp3   cap_cmim w=1.4u l=1.4u
+xcp3fi  mp3f   intp  cap_cmim w=1.4u l=1.4u
+xcp3ff  mp3f   fp3   cap_cmim w=1.4u l=1.4u
+xcp3gi  mp3g   intp  cap_cmim w=1.4u l=1.4u
+xcp3gf  mp3g   fp3   cap_cmim w=1.4u l=1.4u
+xcp3hi  mp3h   intp  cap_cmim w=1.4u l=1.4u
+xcp3hf  mp3h   fp3   cap_cmim w=1.4u l=1.4u
+xmsp3   fp3   gp3   vss   vss  sg13_lv_nmos w=2.4u l=0.13u ng=2 as=0.816p ad=0.408p ps=6.16u pd=3.08u $ 0.3 um a unit
+xcp4ai  mp4a   intp  cap_cmim w=1.4u l=1.4u
+xcp4af  mp4a   fp4   cap_cmim w=1.4u l=1.4u
+xcp4bi  mp4b   intp  cap_cmim w=1.4u l=1.4u
+xcp4bf  mp4b   fp4   cap_cmim w=1.4u l=1.4u
+xcp4ci  mp4c   intp  cap_cmim w=1.4u l=1.4u
+xcp4cf  mp4c   fp4   cap_cmim w=1.4u l=1.4u
+xcp4di  mp4d   intp  cap_cmim w=1.4u l=1.4u
+xcp4df  mp4d   fp4   cap_cmim w=1.4u l=1.4u
+xcp4ei  mp4e   intp  cap_cmim w=1.4u l=1.4u
+xcp4ef  mp4e   fp4   cap_cmim w=1.4u l=1.4u
+xcp4fi  mp4f   intp  cap_cmim w=1.4u l=1.4u
+xcp4ff  mp4f   fp4   cap_cmim w=1.4u l=1.4u
+xcp4gi  mp4g   intp  cap_cmim w=1.4u l=1.4u
+xcp4gf  mp4g   fp4   cap_cmim w=1.4u l=1.4u
+xcp4hi  mp4h   intp  cap_cmim w=1.4u l=1.4u
+xcp4hf  mp4h   fp4   cap_cmim w=1.4u l=1.4u
+xcp4ii  mp4i   intp  cap_cmim w=1.4u l=1.4u
+xcp4if  mp4i   fp4   cap_cmim w=1.4u l=1.4u
+xcp4ji  mp4j   intp  cap_cmim w=1.4u l=1.4u
+xcp4jf  mp4j   fp4   cap_cmim w=1.4u l=1.4u
+xcp4ki  mp4k   intp  cap_cmim w=1.4u l=1.4u
+xcp4kf  mp4k   fp4   cap_cmim w=1.4u l=1.4u
+xcp4li  mp4l   intp  cap_cmim w=1.4u l=1.4u
+xcp4lf  mp4l   fp4   cap_cmim w=1.4u l=1.4u
+xcp4mi  mp4m   intp  cap_cmim w=1.4u l=1.4u
+xcp4mf  mp4m   fp4   cap_cmim w=1.4u l=1.4u
+xcp4ni  mp4n   intp  cap_cmim w=1.4u l=1.4u
+xcp4nf  mp4n   fp4   cap_cmim w=1.4u l=1.4u
+xcp4oi  mp4o   intp  cap_cmim w=1.4u l=1.4u
+xcp4of  mp4o   fp4   cap_cmim w=1.4u l=1.4u
+xcp4pi  mp4p   intp  cap_cmim w=1.4u l=1.4u
+xcp4pf  mp4p   fp4   cap_cmim w=1.4u l=1.4u
+xmsp4   fp4   gp4   vss   vss  sg13_lv_nmos w=4.8u l=0.13u ng=2 as=1.632p ad=0.816p ps=10.96u pd=5.48u $ 0.3 um a unit
 
-* half-step unit, switched in only while TEST is high
-xcha     mha    intp   cap_cmim w=1.15u l=1.14u
-xchb     mha    fh     cap_cmim w=1.15u l=1.14u
-xmsh     fh     testd  vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u
+* half-step unit, a copy of bit 0, switched in only while TEST is high
+xchai    mha    intp   cap_cmim w=1.4u l=1.4u
+xchaf    mha    fh     cap_cmim w=1.4u l=1.4u
+xmsh     fh     gh     vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u
 
-* No fixed load on the integrating nodes. The drawn wiring carries about
-* 45 fF on each, more than the 16 fF that set the step on the schematic.
+* its copy on intn, held off, so that both nodes carry an off unit
+xchdi    mhd    intn   cap_cmim w=1.4u l=1.4u
+xchdf    mhd    fhd    cap_cmim w=1.4u l=1.4u
+xmshd    fhd    vss    vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u
+
+* No fixed load on the integrating nodes: the drawing's wiring is their load.
 
 * ------------------------------------------------------------------------------
 * SR latch

@@ -244,6 +244,104 @@ wiring cut to a few fF in the layout and a pair that matches better for
 its area. The 20 um pair is kept, and the figures are listed as
 comparator_input_capacitance and offset_sigma_run.
 
+1.14 Trim unit and its switching
+--------------------------------
+
+The drawn array left the trim span short because each unit switched only a
+third of itself (section 1.9). Before the compact redraw, the unit's
+composition and switching were compared on the schematic with the
+drawing's targets as lumped loads: 15 fF of wiring on each integrating
+node, 0.3 fF on each middle node, 0.3 fF on a far node with its own switch
+and 0.1 fF a unit on a bit's shared Metal5 plate. The variant netlists were
+made in a scratch folder and are not committed. Bench offset ran each once
+with ``signoff sim`` at tt, 27 C and at ss_cold, -40 C, with the tail
+switch at AVDD (section 1.15). The switched capacitance is calculated from
+the kit's MIM (1.5 fF/um2 and 0.04 fF/um of edge) and the same loads.
+
+======================== =========== ============ ============ ==============
+Unit, switching          Switched    Step, tt     Step,        Span, ss_cold
+                         a unit                   ss_cold
+======================== =========== ============ ============ ==============
+2 minimum MIMs, per unit 0.65 fF     1.21 mV      0.94 mV      14.0 mV
+2 minimum MIMs, per bit  0.75 fF     1.43 mV      1.11 mV      16.4 mV
+1 minimum MIM, per unit  1.81 fF     3.11 mV      2.32 mV      34.6 mV
+1 minimum MIM, per bit   1.97 fF     3.53 mV      2.63 mV      39.3 mV
+======================== =========== ============ ============ ==============
+
+A shared plate per bit switches 12 to 15 % more than a switch per unit,
+because the plate and drain are shared by 2^k units, and it leaves 11
+switch devices where a switch per unit leaves 63. Two minimum MIMs in
+series leave the span at ss_cold far short of the 26.4 mV aimed at, and one
+minimum MIM gives about 1.5 times the step that the span needs, which
+raises the residual at ff_hot. The unit is therefore two MIMs in series of
+a larger side, on a shared plate per bit with a switch of 2^k times 0.3 um
+under it. With the present tail, sides of 1.3 and 1.45 um gave steps of
+1.61 and 1.97 mV at ss_cold (spans 23.9 and 29.4 mV) and decisions of 3.92
+and 4.15 ns at ss_cold, at codes 0 and 31, where one node carries all 31
+units. The side was set to 1.4 um on the schematic and then on the
+extraction (section 1.18). A review of this change from the specification
+and the plan alone noted that the far-plate NAND gates fell together with
+clkd and that bit 4's gate is 16 times bit 0's, so clkd now follows clkb
+through three more inverters and the NAND gates of bits 3 and 4 are two
+and four times wider. That raised the step at ss_cold from 1.86 to 1.98 mV
+and the decision there from 4.15 to 4.20 ns (bench trim and bench decision,
+lumped loads). The reference current was then doubled to 11.6 uA, which
+cut the decision at ss_cold from 4.21 to 3.84 ns and raised the step at tt
+from 3.08 to 3.31 mV (same benches).
+
+1.15 Supply term of the trim step
+---------------------------------
+
+The step moved -19.3 % and +17.1 % for 1.08 and 1.32 V against 1.2 V at tt
+and 27 C (design bench supply_step, minimum series units, lumped loads),
+because the tail source runs in triode while the pair integrates and its
+current follows AVDD - com. The switch was moved to AVDD, with the source
+below it, and three variants of that tail were run, besides one run that
+only diagnosed it (the six-fold pbias decoupling).
+
+=================================== ============ ============ ==============
+Tail                                1.08 V       1.32 V       Decision,
+                                                              ss_cold
+=================================== ============ ============ ==============
+Source at AVDD, switch below        -19.3 %      +17.1 %      3.68 ns
+Switch at AVDD, source below        -7.96 %      +4.99 %      5.72 ns
+Same, pbias decoupling six times    -13.0 %      +7.2 %       4.98 ns
+Same, reference current doubled     -12.9 %      +6.3 %       4.81 ns
+Same, reference current tripled     -15.3 %      +8.6 %       4.49 ns
+Same, source of half the length     -10.9 %      +6.7 %       4.80 ns
+=================================== ============ ============ ==============
+
+With the switch at AVDD the source's 48 um gate couples the switched node
+into pbias, and a third of the gain came from that kick, as the run with
+six times the decoupling shows. Every tail that met the supply term slowed
+the decision by 1.1 to 2 ns with minimum units, and with the 1.4 um units
+that the span needs the switch at AVDD took 6.29 ns at ss_cold. The present
+tail is kept, the step is set with the strength k measured at every corner
+and temperature, and the supply term is listed as step_supply_term. With
+the 1.4 um units and the doubled reference of section 1.14 it is -20.5 %
+and +19.1 % (supply_step at tt, lumped loads).
+
+1.16 Far plates held through reset
+----------------------------------
+
+A trip point moved with the decisions before it by up to 1 mV at ff_hot
+and 125 C (section 3.8), from charge left on the floating far plates of off
+units. Each bit's switch gate is now NAND(bit, clkb), so every plate is
+held at VSS while the comparator resets and the off ones are released
+together before the tail turns on. Bench trim prints the trip point at
+code 31 after eight decisions of one sign less the trip point after eight
+of the other: -0.030, 0.026 and 0.007 mV at ss_cold, tt and ff_hot on the
+schematic with lumped loads.
+
+1.17 Systematic offset of the half-step unit
+--------------------------------------------
+
+With no mismatch, bench offset at tt gave an untrimmed offset of -0.77 mV
+on the schematic with lumped loads. The half-step unit sits on intp, and
+with TEST low its plate floats, so intp carried one off unit (about
+0.42 fF) more than intn. A copy of the unit on intn, with its switch held
+off, brought the offset to -0.075 mV in the same bench.
+
 2. Logic
 ========
 
@@ -555,6 +653,46 @@ made for that run alone (``signoff sim`` at ss_cold). The decision took
 comparator), so the well costs 0.123 ns and leaves 0.244 ns of margin on
 the 6 ns row. The committed configurations still simulate Magic's extraction
 without the well, which is why the item stays in ``signoff/pending``.
+
+4.4 Compact drawing, first round
+--------------------------------
+
+The compact drawing puts the trim array above the input pair, with each
+side's units as mirror images about the cell's axis, the integrating nodes
+taken down by a Metal5 neck and bar instead of channel tracks, and no trunk
+field. Faults met while drawing it:
+
+- The far-plate switches' sources reached vss only through the substrate,
+  because the dummy ring was not tied to vss (LVS). The ring now reaches vss
+  through the left feed.
+- The two halves' wells were 0.2 um apart at the axis (NW.b), so each well
+  now reaches the axis.
+- On 0.15 and 0.3 um fingers the generator puts the contacts next to the
+  gate contacts (M1.b), so the drain via sits 0.25 um towards the tap.
+- The first drawing took 6.55 ns at ss_cold (bench decision), with 31 fF of
+  wiring on each integrating node. Plates drawn as the units' own Metal5
+  joined by thin links, the integrating-node resets under the neck with the
+  node taken down by a Metal5 bar, and channel A at 1 um pitch brought it to
+  5.74 ns and the node to 23.3 fF.
+- Facing risers crossed in a channel, so NMOS rows leave the same gaps as
+  the PMOS well ties and the latch row is offset by 1.1 um.
+
+4.5 Shared far plates are not binary on the extraction
+------------------------------------------------------
+
+With one switch a bit at the end of its shared plate, bench trim on the
+first compact extraction (nominal, ``signoff sim``) gave a centre step of
+9.07 mV against a mean step of 3.80 mV at tt and 27 C, 5.37 against
+2.33 mV at ss_cold and -40 C and 12.36 against 5.10 mV at ff_hot and 125 C,
+and offset_after_trim reached -7.71 mV. Each plate carries its switch's
+drain, via stack and tab once, whatever its number of units, so make
+node-caps gave 1.335 fF on bit 0's plate and 0.954, 0.677, 0.634 and
+0.544 fF a unit on bits 1 to 4. An off unit couples through its far node, so
+a unit of bit 0 switched much less than a unit of bit 4. The lumped loads of
+section 1.14 had given every unit the same far load, which hid it. Every
+unit now has its own switch under its own far MIM, and the units of a bit
+stay joined, so the switches of a bit are parallel devices of the schematic's
+one switch of 2^k times 0.3 um.
 
 5. Model
 ========

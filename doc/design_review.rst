@@ -624,3 +624,65 @@ so their runs are those of the redraw.
      - Minor
      - A ring of dummy units around the trim array. Waits for the redraw.
      - step_mv of bench trim (listed as trim_span).
+
+7. Review of the trim change
+============================
+
+Before the compact redraw, the change to the comparator's trim (unit, shared
+plates, far-plate gates and tail) was reviewed from the specification and
+the plan alone, by hand arithmetic, with the schematic runs that led to it
+(design notes, sections 1.14 and 1.15).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - C1
+     - Bit 0 and the half-step unit each carry a whole plate and switch, so
+       a fixed loss a plate would make the bits non-binary; with a loss of
+       4 % of a unit, the residual at ff_hot reaches 3.97 mV at an
+       untrimmed offset of 4.5 mV.
+     - Serious
+     - None in the circuit. The 15 % difference that the reviewer took for
+       a fixed loss came from the lumped far loads of the comparison (0.3
+       fF on a unit's own plate against 0.1 fF a unit on a shared one),
+       and every bit's switch and plate scale with its units. The centre
+       step against the mean step is printed in every trim run.
+     - centre_step_mv and step_mv of bench trim (CI run), and the
+       far-plate capacitances a unit printed by make node-caps.
+   * - C2
+     - The NAND gates and clkd both followed clkb by one stage, so the
+       plates were released as the tail turned on, bit 4's switch gate
+       last.
+     - Serious
+     - clkd follows clkb through three more inverters, and the NAND gates
+       of bits 3 and 4 are two and four times wider.
+     - Bench trim and bench decision (design notes, section 1.14).
+   * - C3
+     - With s_max up to 1.2 s and k at ff_hot of 1.25, the residual at
+       ff_hot reaches 4.16 mV.
+     - Serious
+     - The step is set as small as the span at ss_cold allows, on the
+       extraction.
+     - offset_after_mv, centre_step_mv and step_mv of all 90 trim runs
+       (CI run).
+   * - C4
+     - The proposed combination had no decision time.
+     - Minor
+     - Run at codes 0 and 31 on the schematic with lumped loads (4.15 ns
+       at ss_cold for 1.45 um units) and on the extraction.
+     - Row decision_time (CI run).
+   * - C5
+     - The supply term is a plan target; the switch-at-AVDD figure to
+       quote is -13.0 % and +7.2 %, as a third of its gain was the gate
+       kick on pbias.
+     - Minor
+     - Both figures are given in the design notes, section 1.15, and the
+       target is listed as step_supply_term.
+     - Design bench supply_step.
+
