@@ -323,14 +323,14 @@ proc rig::memory {at_code trip_mv} {
 # Trip points at code 16, code 0 and the codes given, in mV, under the
 # present conditions, as a dict by code.
 # Brackets after the first trip point come from it and the step. On the
-# extracted comparator the step is about 1.6 mV at tt and 27 C and follows
-# absolute temperature to within 0.75 to 1.1 times across the corners
-# (1.0 mV at ss_cold and -40 C, 2.1 mV at ff_hot and 125 C), so code 0 is
-# searched from 0.5 to 2 times the reach that the guess gives. The centre
-# step is 0.6 to 0.75 times the mean on the extraction (1.4 times on the
-# first schematic), so 2.5 mV either side holds every other code. A bracket that misses costs one wider search, not a figure.
+# compact extraction the step is about 3.0 mV at tt and 27 C, 1.82 mV at
+# ss_cold and -40 C and 4.0 mV at ff_hot and 125 C, 0.78 to 1.0 times what
+# absolute temperature gives, so code 0 is searched from 0.5 to 2 times the
+# reach of the guess. The centre step is about 0.8 times the mean, so 2.5 mV
+# either side holds every other code. A bracket that misses costs one wider
+# search, not a figure.
 proc rig::code_trips {temperature codes} {
-    set guess [expr {1.6 * ($temperature + 273.15) / 300.15}]
+    set guess [expr {3.0 * ($temperature + 273.15) / 300.15}]
     set trips [dict create]
     dict set trips 16 [trip 16 0 -10.0 10.0]
     set before [dict get $trips 16]

@@ -256,8 +256,8 @@ proc blocks::trip {code low high resolution} {
 
 # Untrimmed offset and centre step at one temperature and supply, from the
 # trip points at codes 16 and 15 in the rig's session. The centre step is
-# about 1.1 mV at 27 C and 1.2 V on the extraction (1.03 to 1.19 mV in the
-# first runs of this bench), and elsewhere the guess scales the step found
+# about 2.4 mV at 27 C and 1.2 V on the compact extraction (bench trim, tt,
+# nominal), and elsewhere the guess scales the step found
 # there by absolute temperature and by 18 % for 10 % of AVDD. Code 15 is
 # bracketed 0.6 mV or 40 % of the guess about it. Code 16 is bracketed 3 mV
 # either side of its trip point at 27 C and 1.2 V, since Vos moved up to
@@ -268,7 +268,7 @@ proc blocks::offset_point {temperature avdd dvdd {near ""} {step ""}} {
     rig::conditions $temperature $avdd $dvdd
     if {$near eq ""} {
         set trip_16 [trip 16 -8.0 6.0 0.05]
-        set guess 1.1
+        set guess 2.4
     } else {
         set trip_16 [trip 16 [expr {$near - 3.0}] [expr {$near + 3.0}] 0.05]
         set guess [expr {$step * ($temperature + 273.15) / 300.15 * (1.0 + 1.8 * ($avdd - 1.2))}]

@@ -28,12 +28,12 @@ rig::conditions 27 1.2 1.2
 # and both neighbours under the same conditions.
 # A trip point after the first is bracketed around the nearest code already
 # measured, one mean step a code, 0.8 mV either side for a neighbour and
-# 0.3 mV more a code further, up to 2.5 mV. The local step runs from 0.7
-# to 1.4 times the mean near code 16 and within 6 % of it elsewhere at tt.
+# 0.3 mV more a code further, up to 2.5 mV. The local step is about 0.8
+# times the mean at code 16 and within 10 % of it elsewhere at tt.
 # A bracket that misses costs one wider search, not a figure.
 set trips [dict create]
 # mean step at 27 C on the extraction, until the trip points give their own
-set guess 1.6
+set guess 3.0
 
 proc mean_step {} {
     global trips guess

@@ -11,7 +11,7 @@
 * The reference current is set by rppd, not by the pair, so the tail stays in
 * its limit at ff_hot and the trim strength follows n kT/q.
 xmbias  pbias pbias avdd  avdd sg13_lv_pmos w=2u   l=1u    ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u  $ 1/24 of the tail, long for matching
-xrbias  pbias vss   vss        rppd         w=0.5u l=9.8u  b=9                                   $ 98 um in ten segments, 11.6 uA at tt
+xrbias  pbias vss   vss        rppd         w=0.5u l=6.5u  b=9                                   $ 65 um in ten segments, 17 uA at tt
 xcbias1 pbias avdd  cap_cmim w=10u l=10u                                                         $ holds pbias against the tail's gate kick
 xcbias2 pbias avdd  cap_cmim w=10u l=10u
 
@@ -21,15 +21,16 @@ xcbias2 pbias avdd  cap_cmim w=10u l=10u
 
 * clkb drives the eleven far-plate NAND gates; clkd, which drives the tail
 * switch and four reset devices, follows it through three more inverters, so
-* the plates are released before the tail turns on
-xmck1n  clkb  clk   vss   vss  sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmck1p  clkb  clk   avdd  avdd sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* the plates are released before the tail turns on. clkd carries about 75 fF
+* of wiring.
+xmck1n  clkb  clk   vss   vss  sg13_lv_nmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmck1p  clkb  clk   avdd  avdd sg13_lv_pmos w=4u   l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmck3n  cdel1 clkb  vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmck3p  cdel1 clkb  avdd  avdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmck4n  cdel2 cdel1 vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmck4p  cdel2 cdel1 avdd  avdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmck2n  clkd  cdel2 vss   vss  sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xmck2p  clkd  cdel2 avdd  avdd sg13_lv_pmos w=3u   l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xmck4n  cdel2 cdel1 vss   vss  sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmck4p  cdel2 cdel1 avdd  avdd sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmck2n  clkd  cdel2 vss   vss  sg13_lv_nmos w=3u   l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xmck2p  clkd  cdel2 avdd  avdd sg13_lv_pmos w=6u   l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 xmts1n  testb test  vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmts1p  testb test  avdd  avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -39,62 +40,63 @@ xmts2p  testd testb avdd  avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.2
 * Far-plate gates. Each bit has one inverter and two NAND gates with clkb:
 * gp = NOT trim OR reset for the inp side, gn = trim OR reset for the inn
 * side, so every plate is held at vss while clk is high and the off ones are
-* released together when clkb rises. The NAND gates of bits 3 and 4 are two
-* and four times wider, as their switches are 8 and 16 times bit 0's.
+* released together when clkb rises. Each gate line carries 40 to 67 fF of
+* wiring, so every NAND pulls down through 2.4 um devices; 0.6 um ones
+* released bits 0 to 3 late and made the centre step 1.6 times the mean.
 xmt0in  tb0   trim0 vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmt0ip  tb0   trim0 avdd  avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmg0pa  gp0   trim0 xgp0  vss  sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmg0pb  xgp0  clkb  vss   vss  sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmg0pc  gp0   trim0 avdd  avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmg0pd  gp0   clkb  avdd  avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmg0na  gn0   tb0   xgn0  vss  sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmg0nb  xgn0  clkb  vss   vss  sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmg0nc  gn0   tb0   avdd  avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmg0nd  gn0   clkb  avdd  avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmg0pa  gp0   trim0 xgp0  vss  sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xmg0pb  xgp0  clkb  vss   vss  sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xmg0pc  gp0   trim0 avdd  avdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xmg0pd  gp0   clkb  avdd  avdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xmg0na  gn0   tb0   xgn0  vss  sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xmg0nb  xgn0  clkb  vss   vss  sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xmg0nc  gn0   tb0   avdd  avdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xmg0nd  gn0   clkb  avdd  avdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xmt1in  tb1   trim1 vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmt1ip  tb1   trim1 avdd  avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmg1pa  gp1   trim1 xgp1  vss  sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmg1pb  xgp1  clkb  vss   vss  sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmg1pc  gp1   trim1 avdd  avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmg1pd  gp1   clkb  avdd  avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmg1na  gn1   tb1   xgn1  vss  sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmg1nb  xgn1  clkb  vss   vss  sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmg1nc  gn1   tb1   avdd  avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmg1nd  gn1   clkb  avdd  avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmg1pa  gp1   trim1 xgp1  vss  sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xmg1pb  xgp1  clkb  vss   vss  sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xmg1pc  gp1   trim1 avdd  avdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xmg1pd  gp1   clkb  avdd  avdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xmg1na  gn1   tb1   xgn1  vss  sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xmg1nb  xgn1  clkb  vss   vss  sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xmg1nc  gn1   tb1   avdd  avdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xmg1nd  gn1   clkb  avdd  avdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xmt2in  tb2   trim2 vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmt2ip  tb2   trim2 avdd  avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmg2pa  gp2   trim2 xgp2  vss  sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmg2pb  xgp2  clkb  vss   vss  sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmg2pc  gp2   trim2 avdd  avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmg2pd  gp2   clkb  avdd  avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmg2na  gn2   tb2   xgn2  vss  sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmg2nb  xgn2  clkb  vss   vss  sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmg2nc  gn2   tb2   avdd  avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmg2nd  gn2   clkb  avdd  avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmg2pa  gp2   trim2 xgp2  vss  sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xmg2pb  xgp2  clkb  vss   vss  sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xmg2pc  gp2   trim2 avdd  avdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xmg2pd  gp2   clkb  avdd  avdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xmg2na  gn2   tb2   xgn2  vss  sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xmg2nb  xgn2  clkb  vss   vss  sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xmg2nc  gn2   tb2   avdd  avdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xmg2nd  gn2   clkb  avdd  avdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xmt3in  tb3   trim3 vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmt3ip  tb3   trim3 avdd  avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmg3pa  gp3   trim3 xgp3  vss  sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xmg3pb  xgp3  clkb  vss   vss  sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xmg3pa  gp3   trim3 xgp3  vss  sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xmg3pb  xgp3  clkb  vss   vss  sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 xmg3pc  gp3   trim3 avdd  avdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xmg3pd  gp3   clkb  avdd  avdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xmg3na  gn3   tb3   xgn3  vss  sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xmg3nb  xgn3  clkb  vss   vss  sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xmg3na  gn3   tb3   xgn3  vss  sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xmg3nb  xgn3  clkb  vss   vss  sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 xmg3nc  gn3   tb3   avdd  avdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xmg3nd  gn3   clkb  avdd  avdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xmt4in  tb4   trim4 vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmt4ip  tb4   trim4 avdd  avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xmg4pa  gp4   trim4 xgp4  vss  sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 xmg4pb  xgp4  clkb  vss   vss  sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
-xmg4pc  gp4   trim4 avdd  avdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
-xmg4pd  gp4   clkb  avdd  avdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xmg4pc  gp4   trim4 avdd  avdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xmg4pd  gp4   clkb  avdd  avdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xmg4na  gn4   tb4   xgn4  vss  sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 xmg4nb  xgn4  clkb  vss   vss  sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
-xmg4nc  gn4   tb4   avdd  avdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
-xmg4nd  gn4   clkb  avdd  avdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
-xmghna   gh     testb xgh   vss  sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmghnb   xgh    clkb  vss   vss  sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmghpc   gh     testb avdd  avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmghpd   gh     clkb  avdd  avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmg4nc  gn4   tb4   avdd  avdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xmg4nd  gn4   clkb  avdd  avdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xmghna   gh     testb xgh   vss  sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xmghnb   xgh    clkb  vss   vss  sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xmghpc   gh     testb avdd  avdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xmghpd   gh     clkb  avdd  avdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
 * ------------------------------------------------------------------------------
 * Input short
@@ -118,8 +120,8 @@ xmshc   tmid  testd vcm   vss  sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34
 * ------------------------------------------------------------------------------
 
 * tail
-* The tail carries 24 times an 11.6 uA reference. Twice 5.8 uA cut the
-* decision at ss_cold from 4.21 to 3.84 ns with lumped loads. The source runs
+* The tail carries 24 times a 17 uA reference. Three times 5.8 uA cut the
+* decision at ss_cold on the extraction (design notes, compact drawing). The source runs
 * in triode while the pair integrates, so the trim step follows AVDD (design
 * notes, supply term of the step).
 xmcs    tail  pbias avdd  avdd sg13_lv_pmos w=48u  l=1u    ng=24 as=10.88p ad=9.12p ps=70.88u pd=57.12u $ 24x the reference
@@ -152,7 +154,7 @@ xmrln   latn  clkd  vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17
 * Trim arrays
 * ------------------------------------------------------------------------------
 
-* A unit is two 1.4 x 1.4 um MIMs in series, about 1.6 fF, joined at their
+* A unit is two 1.7 x 1.7 um MIMs in series, about 2.3 fF, joined at their
 * top plates, which carry the least capacitance to vss. Bit k is 2^k units
 * whose far plates are joined, each unit with its own 0.3 um switch under its
 * far MIM, given here as one switch of 2^k times 0.3 um. A switch for a whole
@@ -167,151 +169,151 @@ xmrln   latn  clkd  vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17
 * rising, ahead of clkd, which turns the tail on.
 
 * inn side: bit k is 2^k units on plate fnk, on when trim k is 1
-xcn0ai  mn0a   intn  cap_cmim w=1.4u l=1.4u
-xcn0af  mn0a   fn0   cap_cmim w=1.4u l=1.4u
+xcn0ai  mn0a   intn  cap_cmim w=1.7u l=1.7u
+xcn0af  mn0a   fn0   cap_cmim w=1.7u l=1.7u
 xmsn0   fn0   gn0   vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u $ 0.3 um a unit
-xcn1ai  mn1a   intn  cap_cmim w=1.4u l=1.4u
-xcn1af  mn1a   fn1   cap_cmim w=1.4u l=1.4u
-xcn1bi  mn1b   intn  cap_cmim w=1.4u l=1.4u
-xcn1bf  mn1b   fn1   cap_cmim w=1.4u l=1.4u
+xcn1ai  mn1a   intn  cap_cmim w=1.7u l=1.7u
+xcn1af  mn1a   fn1   cap_cmim w=1.7u l=1.7u
+xcn1bi  mn1b   intn  cap_cmim w=1.7u l=1.7u
+xcn1bf  mn1b   fn1   cap_cmim w=1.7u l=1.7u
 xmsn1   fn1   gn1   vss   vss  sg13_lv_nmos w=0.6u l=0.13u ng=2 as=0.204p ad=0.102p ps=2.56u pd=1.28u $ 0.3 um a unit
-xcn2ai  mn2a   intn  cap_cmim w=1.4u l=1.4u
-xcn2af  mn2a   fn2   cap_cmim w=1.4u l=1.4u
-xcn2bi  mn2b   intn  cap_cmim w=1.4u l=1.4u
-xcn2bf  mn2b   fn2   cap_cmim w=1.4u l=1.4u
-xcn2ci  mn2c   intn  cap_cmim w=1.4u l=1.4u
-xcn2cf  mn2c   fn2   cap_cmim w=1.4u l=1.4u
-xcn2di  mn2d   intn  cap_cmim w=1.4u l=1.4u
-xcn2df  mn2d   fn2   cap_cmim w=1.4u l=1.4u
+xcn2ai  mn2a   intn  cap_cmim w=1.7u l=1.7u
+xcn2af  mn2a   fn2   cap_cmim w=1.7u l=1.7u
+xcn2bi  mn2b   intn  cap_cmim w=1.7u l=1.7u
+xcn2bf  mn2b   fn2   cap_cmim w=1.7u l=1.7u
+xcn2ci  mn2c   intn  cap_cmim w=1.7u l=1.7u
+xcn2cf  mn2c   fn2   cap_cmim w=1.7u l=1.7u
+xcn2di  mn2d   intn  cap_cmim w=1.7u l=1.7u
+xcn2df  mn2d   fn2   cap_cmim w=1.7u l=1.7u
 xmsn2   fn2   gn2   vss   vss  sg13_lv_nmos w=1.2u l=0.13u ng=2 as=0.408p ad=0.204p ps=3.76u pd=1.88u $ 0.3 um a unit
-xcn3ai  mn3a   intn  cap_cmim w=1.4u l=1.4u
-xcn3af  mn3a   fn3   cap_cmim w=1.4u l=1.4u
-xcn3bi  mn3b   intn  cap_cmim w=1.4u l=1.4u
-xcn3bf  mn3b   fn3   cap_cmim w=1.4u l=1.4u
-xcn3ci  mn3c   intn  cap_cmim w=1.4u l=1.4u
-xcn3cf  mn3c   fn3   cap_cmim w=1.4u l=1.4u
-xcn3di  mn3d   intn  cap_cmim w=1.4u l=1.4u
-xcn3df  mn3d   fn3   cap_cmim w=1.4u l=1.4u
-xcn3ei  mn3e   intn  cap_cmim w=1.4u l=1.4u
-xcn3ef  mn3e   fn3   cap_cmim w=1.4u l=1.4u
-xcn3fi  mn3f   intn  cap_cmim w=1.4u l=1.4u
-xcn3ff  mn3f   fn3   cap_cmim w=1.4u l=1.4u
-xcn3gi  mn3g   intn  cap_cmim w=1.4u l=1.4u
-xcn3gf  mn3g   fn3   cap_cmim w=1.4u l=1.4u
-xcn3hi  mn3h   intn  cap_cmim w=1.4u l=1.4u
-xcn3hf  mn3h   fn3   cap_cmim w=1.4u l=1.4u
+xcn3ai  mn3a   intn  cap_cmim w=1.7u l=1.7u
+xcn3af  mn3a   fn3   cap_cmim w=1.7u l=1.7u
+xcn3bi  mn3b   intn  cap_cmim w=1.7u l=1.7u
+xcn3bf  mn3b   fn3   cap_cmim w=1.7u l=1.7u
+xcn3ci  mn3c   intn  cap_cmim w=1.7u l=1.7u
+xcn3cf  mn3c   fn3   cap_cmim w=1.7u l=1.7u
+xcn3di  mn3d   intn  cap_cmim w=1.7u l=1.7u
+xcn3df  mn3d   fn3   cap_cmim w=1.7u l=1.7u
+xcn3ei  mn3e   intn  cap_cmim w=1.7u l=1.7u
+xcn3ef  mn3e   fn3   cap_cmim w=1.7u l=1.7u
+xcn3fi  mn3f   intn  cap_cmim w=1.7u l=1.7u
+xcn3ff  mn3f   fn3   cap_cmim w=1.7u l=1.7u
+xcn3gi  mn3g   intn  cap_cmim w=1.7u l=1.7u
+xcn3gf  mn3g   fn3   cap_cmim w=1.7u l=1.7u
+xcn3hi  mn3h   intn  cap_cmim w=1.7u l=1.7u
+xcn3hf  mn3h   fn3   cap_cmim w=1.7u l=1.7u
 xmsn3   fn3   gn3   vss   vss  sg13_lv_nmos w=2.4u l=0.13u ng=2 as=0.816p ad=0.408p ps=6.16u pd=3.08u $ 0.3 um a unit
-xcn4ai  mn4a   intn  cap_cmim w=1.4u l=1.4u
-xcn4af  mn4a   fn4   cap_cmim w=1.4u l=1.4u
-xcn4bi  mn4b   intn  cap_cmim w=1.4u l=1.4u
-xcn4bf  mn4b   fn4   cap_cmim w=1.4u l=1.4u
-xcn4ci  mn4c   intn  cap_cmim w=1.4u l=1.4u
-xcn4cf  mn4c   fn4   cap_cmim w=1.4u l=1.4u
-xcn4di  mn4d   intn  cap_cmim w=1.4u l=1.4u
-xcn4df  mn4d   fn4   cap_cmim w=1.4u l=1.4u
-xcn4ei  mn4e   intn  cap_cmim w=1.4u l=1.4u
-xcn4ef  mn4e   fn4   cap_cmim w=1.4u l=1.4u
-xcn4fi  mn4f   intn  cap_cmim w=1.4u l=1.4u
-xcn4ff  mn4f   fn4   cap_cmim w=1.4u l=1.4u
-xcn4gi  mn4g   intn  cap_cmim w=1.4u l=1.4u
-xcn4gf  mn4g   fn4   cap_cmim w=1.4u l=1.4u
-xcn4hi  mn4h   intn  cap_cmim w=1.4u l=1.4u
-xcn4hf  mn4h   fn4   cap_cmim w=1.4u l=1.4u
-xcn4ii  mn4i   intn  cap_cmim w=1.4u l=1.4u
-xcn4if  mn4i   fn4   cap_cmim w=1.4u l=1.4u
-xcn4ji  mn4j   intn  cap_cmim w=1.4u l=1.4u
-xcn4jf  mn4j   fn4   cap_cmim w=1.4u l=1.4u
-xcn4ki  mn4k   intn  cap_cmim w=1.4u l=1.4u
-xcn4kf  mn4k   fn4   cap_cmim w=1.4u l=1.4u
-xcn4li  mn4l   intn  cap_cmim w=1.4u l=1.4u
-xcn4lf  mn4l   fn4   cap_cmim w=1.4u l=1.4u
-xcn4mi  mn4m   intn  cap_cmim w=1.4u l=1.4u
-xcn4mf  mn4m   fn4   cap_cmim w=1.4u l=1.4u
-xcn4ni  mn4n   intn  cap_cmim w=1.4u l=1.4u
-xcn4nf  mn4n   fn4   cap_cmim w=1.4u l=1.4u
-xcn4oi  mn4o   intn  cap_cmim w=1.4u l=1.4u
-xcn4of  mn4o   fn4   cap_cmim w=1.4u l=1.4u
-xcn4pi  mn4p   intn  cap_cmim w=1.4u l=1.4u
-xcn4pf  mn4p   fn4   cap_cmim w=1.4u l=1.4u
+xcn4ai  mn4a   intn  cap_cmim w=1.7u l=1.7u
+xcn4af  mn4a   fn4   cap_cmim w=1.7u l=1.7u
+xcn4bi  mn4b   intn  cap_cmim w=1.7u l=1.7u
+xcn4bf  mn4b   fn4   cap_cmim w=1.7u l=1.7u
+xcn4ci  mn4c   intn  cap_cmim w=1.7u l=1.7u
+xcn4cf  mn4c   fn4   cap_cmim w=1.7u l=1.7u
+xcn4di  mn4d   intn  cap_cmim w=1.7u l=1.7u
+xcn4df  mn4d   fn4   cap_cmim w=1.7u l=1.7u
+xcn4ei  mn4e   intn  cap_cmim w=1.7u l=1.7u
+xcn4ef  mn4e   fn4   cap_cmim w=1.7u l=1.7u
+xcn4fi  mn4f   intn  cap_cmim w=1.7u l=1.7u
+xcn4ff  mn4f   fn4   cap_cmim w=1.7u l=1.7u
+xcn4gi  mn4g   intn  cap_cmim w=1.7u l=1.7u
+xcn4gf  mn4g   fn4   cap_cmim w=1.7u l=1.7u
+xcn4hi  mn4h   intn  cap_cmim w=1.7u l=1.7u
+xcn4hf  mn4h   fn4   cap_cmim w=1.7u l=1.7u
+xcn4ii  mn4i   intn  cap_cmim w=1.7u l=1.7u
+xcn4if  mn4i   fn4   cap_cmim w=1.7u l=1.7u
+xcn4ji  mn4j   intn  cap_cmim w=1.7u l=1.7u
+xcn4jf  mn4j   fn4   cap_cmim w=1.7u l=1.7u
+xcn4ki  mn4k   intn  cap_cmim w=1.7u l=1.7u
+xcn4kf  mn4k   fn4   cap_cmim w=1.7u l=1.7u
+xcn4li  mn4l   intn  cap_cmim w=1.7u l=1.7u
+xcn4lf  mn4l   fn4   cap_cmim w=1.7u l=1.7u
+xcn4mi  mn4m   intn  cap_cmim w=1.7u l=1.7u
+xcn4mf  mn4m   fn4   cap_cmim w=1.7u l=1.7u
+xcn4ni  mn4n   intn  cap_cmim w=1.7u l=1.7u
+xcn4nf  mn4n   fn4   cap_cmim w=1.7u l=1.7u
+xcn4oi  mn4o   intn  cap_cmim w=1.7u l=1.7u
+xcn4of  mn4o   fn4   cap_cmim w=1.7u l=1.7u
+xcn4pi  mn4p   intn  cap_cmim w=1.7u l=1.7u
+xcn4pf  mn4p   fn4   cap_cmim w=1.7u l=1.7u
 xmsn4   fn4   gn4   vss   vss  sg13_lv_nmos w=4.8u l=0.13u ng=2 as=1.632p ad=0.816p ps=10.96u pd=5.48u $ 0.3 um a unit
 
 * inp side: bit k is 2^k units on plate fpk, on when trim k is 0
-xcp0ai  mp0a   intp  cap_cmim w=1.4u l=1.4u
-xcp0af  mp0a   fp0   cap_cmim w=1.4u l=1.4u
+xcp0ai  mp0a   intp  cap_cmim w=1.7u l=1.7u
+xcp0af  mp0a   fp0   cap_cmim w=1.7u l=1.7u
 xmsp0   fp0   gp0   vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u $ 0.3 um a unit
-xcp1ai  mp1a   intp  cap_cmim w=1.4u l=1.4u
-xcp1af  mp1a   fp1   cap_cmim w=1.4u l=1.4u
-xcp1bi  mp1b   intp  cap_cmim w=1.4u l=1.4u
-xcp1bf  mp1b   fp1   cap_cmim w=1.4u l=1.4u
+xcp1ai  mp1a   intp  cap_cmim w=1.7u l=1.7u
+xcp1af  mp1a   fp1   cap_cmim w=1.7u l=1.7u
+xcp1bi  mp1b   intp  cap_cmim w=1.7u l=1.7u
+xcp1bf  mp1b   fp1   cap_cmim w=1.7u l=1.7u
 xmsp1   fp1   gp1   vss   vss  sg13_lv_nmos w=0.6u l=0.13u ng=2 as=0.204p ad=0.102p ps=2.56u pd=1.28u $ 0.3 um a unit
-xcp2ai  mp2a   intp  cap_cmim w=1.4u l=1.4u
-xcp2af  mp2a   fp2   cap_cmim w=1.4u l=1.4u
-xcp2bi  mp2b   intp  cap_cmim w=1.4u l=1.4u
-xcp2bf  mp2b   fp2   cap_cmim w=1.4u l=1.4u
-xcp2ci  mp2c   intp  cap_cmim w=1.4u l=1.4u
-xcp2cf  mp2c   fp2   cap_cmim w=1.4u l=1.4u
-xcp2di  mp2d   intp  cap_cmim w=1.4u l=1.4u
-xcp2df  mp2d   fp2   cap_cmim w=1.4u l=1.4u
+xcp2ai  mp2a   intp  cap_cmim w=1.7u l=1.7u
+xcp2af  mp2a   fp2   cap_cmim w=1.7u l=1.7u
+xcp2bi  mp2b   intp  cap_cmim w=1.7u l=1.7u
+xcp2bf  mp2b   fp2   cap_cmim w=1.7u l=1.7u
+xcp2ci  mp2c   intp  cap_cmim w=1.7u l=1.7u
+xcp2cf  mp2c   fp2   cap_cmim w=1.7u l=1.7u
+xcp2di  mp2d   intp  cap_cmim w=1.7u l=1.7u
+xcp2df  mp2d   fp2   cap_cmim w=1.7u l=1.7u
 xmsp2   fp2   gp2   vss   vss  sg13_lv_nmos w=1.2u l=0.13u ng=2 as=0.408p ad=0.204p ps=3.76u pd=1.88u $ 0.3 um a unit
-xcp3ai  mp3a   intp  cap_cmim w=1.4u l=1.4u
-xcp3af  mp3a   fp3   cap_cmim w=1.4u l=1.4u
-xcp3bi  mp3b   intp  cap_cmim w=1.4u l=1.4u
-xcp3bf  mp3b   fp3   cap_cmim w=1.4u l=1.4u
-xcp3ci  mp3c   intp  cap_cmim w=1.4u l=1.4u
-xcp3cf  mp3c   fp3   cap_cmim w=1.4u l=1.4u
-xcp3di  mp3d   intp  cap_cmim w=1.4u l=1.4u
-xcp3df  mp3d   fp3   cap_cmim w=1.4u l=1.4u
-xcp3ei  mp3e   intp  cap_cmim w=1.4u l=1.4u
-xcp3ef  mp3e   fp3   cap_cmim w=1.4u l=1.4u
-xcp3fi  mp3f   intp  cap_cmim w=1.4u l=1.4u
-xcp3ff  mp3f   fp3   cap_cmim w=1.4u l=1.4u
-xcp3gi  mp3g   intp  cap_cmim w=1.4u l=1.4u
-xcp3gf  mp3g   fp3   cap_cmim w=1.4u l=1.4u
-xcp3hi  mp3h   intp  cap_cmim w=1.4u l=1.4u
-xcp3hf  mp3h   fp3   cap_cmim w=1.4u l=1.4u
+xcp3ai  mp3a   intp  cap_cmim w=1.7u l=1.7u
+xcp3af  mp3a   fp3   cap_cmim w=1.7u l=1.7u
+xcp3bi  mp3b   intp  cap_cmim w=1.7u l=1.7u
+xcp3bf  mp3b   fp3   cap_cmim w=1.7u l=1.7u
+xcp3ci  mp3c   intp  cap_cmim w=1.7u l=1.7u
+xcp3cf  mp3c   fp3   cap_cmim w=1.7u l=1.7u
+xcp3di  mp3d   intp  cap_cmim w=1.7u l=1.7u
+xcp3df  mp3d   fp3   cap_cmim w=1.7u l=1.7u
+xcp3ei  mp3e   intp  cap_cmim w=1.7u l=1.7u
+xcp3ef  mp3e   fp3   cap_cmim w=1.7u l=1.7u
+xcp3fi  mp3f   intp  cap_cmim w=1.7u l=1.7u
+xcp3ff  mp3f   fp3   cap_cmim w=1.7u l=1.7u
+xcp3gi  mp3g   intp  cap_cmim w=1.7u l=1.7u
+xcp3gf  mp3g   fp3   cap_cmim w=1.7u l=1.7u
+xcp3hi  mp3h   intp  cap_cmim w=1.7u l=1.7u
+xcp3hf  mp3h   fp3   cap_cmim w=1.7u l=1.7u
 xmsp3   fp3   gp3   vss   vss  sg13_lv_nmos w=2.4u l=0.13u ng=2 as=0.816p ad=0.408p ps=6.16u pd=3.08u $ 0.3 um a unit
-xcp4ai  mp4a   intp  cap_cmim w=1.4u l=1.4u
-xcp4af  mp4a   fp4   cap_cmim w=1.4u l=1.4u
-xcp4bi  mp4b   intp  cap_cmim w=1.4u l=1.4u
-xcp4bf  mp4b   fp4   cap_cmim w=1.4u l=1.4u
-xcp4ci  mp4c   intp  cap_cmim w=1.4u l=1.4u
-xcp4cf  mp4c   fp4   cap_cmim w=1.4u l=1.4u
-xcp4di  mp4d   intp  cap_cmim w=1.4u l=1.4u
-xcp4df  mp4d   fp4   cap_cmim w=1.4u l=1.4u
-xcp4ei  mp4e   intp  cap_cmim w=1.4u l=1.4u
-xcp4ef  mp4e   fp4   cap_cmim w=1.4u l=1.4u
-xcp4fi  mp4f   intp  cap_cmim w=1.4u l=1.4u
-xcp4ff  mp4f   fp4   cap_cmim w=1.4u l=1.4u
-xcp4gi  mp4g   intp  cap_cmim w=1.4u l=1.4u
-xcp4gf  mp4g   fp4   cap_cmim w=1.4u l=1.4u
-xcp4hi  mp4h   intp  cap_cmim w=1.4u l=1.4u
-xcp4hf  mp4h   fp4   cap_cmim w=1.4u l=1.4u
-xcp4ii  mp4i   intp  cap_cmim w=1.4u l=1.4u
-xcp4if  mp4i   fp4   cap_cmim w=1.4u l=1.4u
-xcp4ji  mp4j   intp  cap_cmim w=1.4u l=1.4u
-xcp4jf  mp4j   fp4   cap_cmim w=1.4u l=1.4u
-xcp4ki  mp4k   intp  cap_cmim w=1.4u l=1.4u
-xcp4kf  mp4k   fp4   cap_cmim w=1.4u l=1.4u
-xcp4li  mp4l   intp  cap_cmim w=1.4u l=1.4u
-xcp4lf  mp4l   fp4   cap_cmim w=1.4u l=1.4u
-xcp4mi  mp4m   intp  cap_cmim w=1.4u l=1.4u
-xcp4mf  mp4m   fp4   cap_cmim w=1.4u l=1.4u
-xcp4ni  mp4n   intp  cap_cmim w=1.4u l=1.4u
-xcp4nf  mp4n   fp4   cap_cmim w=1.4u l=1.4u
-xcp4oi  mp4o   intp  cap_cmim w=1.4u l=1.4u
-xcp4of  mp4o   fp4   cap_cmim w=1.4u l=1.4u
-xcp4pi  mp4p   intp  cap_cmim w=1.4u l=1.4u
-xcp4pf  mp4p   fp4   cap_cmim w=1.4u l=1.4u
+xcp4ai  mp4a   intp  cap_cmim w=1.7u l=1.7u
+xcp4af  mp4a   fp4   cap_cmim w=1.7u l=1.7u
+xcp4bi  mp4b   intp  cap_cmim w=1.7u l=1.7u
+xcp4bf  mp4b   fp4   cap_cmim w=1.7u l=1.7u
+xcp4ci  mp4c   intp  cap_cmim w=1.7u l=1.7u
+xcp4cf  mp4c   fp4   cap_cmim w=1.7u l=1.7u
+xcp4di  mp4d   intp  cap_cmim w=1.7u l=1.7u
+xcp4df  mp4d   fp4   cap_cmim w=1.7u l=1.7u
+xcp4ei  mp4e   intp  cap_cmim w=1.7u l=1.7u
+xcp4ef  mp4e   fp4   cap_cmim w=1.7u l=1.7u
+xcp4fi  mp4f   intp  cap_cmim w=1.7u l=1.7u
+xcp4ff  mp4f   fp4   cap_cmim w=1.7u l=1.7u
+xcp4gi  mp4g   intp  cap_cmim w=1.7u l=1.7u
+xcp4gf  mp4g   fp4   cap_cmim w=1.7u l=1.7u
+xcp4hi  mp4h   intp  cap_cmim w=1.7u l=1.7u
+xcp4hf  mp4h   fp4   cap_cmim w=1.7u l=1.7u
+xcp4ii  mp4i   intp  cap_cmim w=1.7u l=1.7u
+xcp4if  mp4i   fp4   cap_cmim w=1.7u l=1.7u
+xcp4ji  mp4j   intp  cap_cmim w=1.7u l=1.7u
+xcp4jf  mp4j   fp4   cap_cmim w=1.7u l=1.7u
+xcp4ki  mp4k   intp  cap_cmim w=1.7u l=1.7u
+xcp4kf  mp4k   fp4   cap_cmim w=1.7u l=1.7u
+xcp4li  mp4l   intp  cap_cmim w=1.7u l=1.7u
+xcp4lf  mp4l   fp4   cap_cmim w=1.7u l=1.7u
+xcp4mi  mp4m   intp  cap_cmim w=1.7u l=1.7u
+xcp4mf  mp4m   fp4   cap_cmim w=1.7u l=1.7u
+xcp4ni  mp4n   intp  cap_cmim w=1.7u l=1.7u
+xcp4nf  mp4n   fp4   cap_cmim w=1.7u l=1.7u
+xcp4oi  mp4o   intp  cap_cmim w=1.7u l=1.7u
+xcp4of  mp4o   fp4   cap_cmim w=1.7u l=1.7u
+xcp4pi  mp4p   intp  cap_cmim w=1.7u l=1.7u
+xcp4pf  mp4p   fp4   cap_cmim w=1.7u l=1.7u
 xmsp4   fp4   gp4   vss   vss  sg13_lv_nmos w=4.8u l=0.13u ng=2 as=1.632p ad=0.816p ps=10.96u pd=5.48u $ 0.3 um a unit
 
 * half-step unit, a copy of bit 0, switched in only while TEST is high
-xchai    mha    intp   cap_cmim w=1.4u l=1.4u
-xchaf    mha    fh     cap_cmim w=1.4u l=1.4u
+xchai    mha    intp   cap_cmim w=1.7u l=1.7u
+xchaf    mha    fh     cap_cmim w=1.7u l=1.7u
 xmsh     fh     gh     vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u
 
 * its copy on intn, held off, so that both nodes carry an off unit
-xchdi    mhd    intn   cap_cmim w=1.4u l=1.4u
-xchdf    mhd    fhd    cap_cmim w=1.4u l=1.4u
+xchdi    mhd    intn   cap_cmim w=1.7u l=1.7u
+xchdf    mhd    fhd    cap_cmim w=1.7u l=1.7u
 xmshd    fhd    vss    vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u
 
 * No fixed load on the integrating nodes: the drawing's wiring is their load.

@@ -203,7 +203,7 @@ in ``signoff/pending``.
 =======
 
 Only the comparator is drawn. Its cell, with the trim array, the half-step
-unit and the TEST short, is 14954 um2 (``layout/comparator.tcl``). The SAR
+unit and the TEST short, is 10691 um2 (``layout/comparator.tcl``). The SAR
 logic routed by the stock OpenROAD flow holds 19 flip-flops, 8 latches and
 one clock gate (28 storage cells) in 2214 um2 of standard cells, on a
 core of 5240 um2 at 30 % utilisation (bench flow, CI run). The sampling

@@ -279,7 +279,7 @@ under it. With the present tail, sides of 1.3 and 1.45 um gave steps of
 1.61 and 1.97 mV at ss_cold (spans 23.9 and 29.4 mV) and decisions of 3.92
 and 4.15 ns at ss_cold, at codes 0 and 31, where one node carries all 31
 units. The side was set to 1.4 um on the schematic and then on the
-extraction (section 1.18). A review of this change from the specification
+extraction (section 1.19). A review of this change from the specification
 and the plan alone noted that the far-plate NAND gates fell together with
 clkd and that bit 4's gate is 16 times bit 0's, so clkd now follows clkb
 through three more inverters and the NAND gates of bits 3 and 4 are two
@@ -341,6 +341,49 @@ on the schematic with lumped loads. The half-step unit sits on intp, and
 with TEST low its plate floats, so intp carried one off unit (about
 0.42 fF) more than intn. A copy of the unit on intn, with its switch held
 off, brought the offset to -0.075 mV in the same bench.
+
+1.18 Late release of the small bits
+-----------------------------------
+
+With a switch under every unit and every far node within 2 % of the others
+(make node-caps), bench trim on the extraction still gave a centre step of
+2.11 mV against a mean of 1.31 mV at ss_cold and -40 C. Trip points at codes
+0, 1, 7, 8, 15, 16, 23, 24, 30 and 31 (a scratch copy of the rig, nominal,
+ss_cold) showed steps of 1.29 to 1.44 mV everywhere except at 15 to 16, so
+bit 4 outweighed bits 0 to 3 together; the same search on the schematic with
+lumped loads gave 2.13 to 2.19 mV at every one of those codes. Each gate line
+carries 39 to 67 fF of wiring, and the NAND gates of bits 0 to 2 pulled it
+down through two 0.6 um devices in series, so those plates were released
+after the tail had turned on. Every NAND now pulls down through 2.4 um
+devices and the clock chain is twice as strong, which gave a centre step of
+1.34 mV against a mean of 1.67 mV at ss_cold (1.6 um units).
+
+1.19 Step set on the extraction
+-------------------------------
+
+The per-unit switches left about 1.76 fF on every far node, so each unit
+switched less than on the schematic. Bench trim and bench decision at
+ss_cold and -40 C on extractions of copies of the tree (nominal) gave:
+
+================================= ============= ============== ==============
+Units, reference, NAND gates      Span,         Centre / mean  Decision,
+                                  ss_cold       step           ss_cold
+================================= ============= ============== ==============
+1.4 um, 11.6 uA, 0.6 to 2.4 um    19.30 mV      1.61           5.67 ns
+1.5 um, 11.6 uA, 0.6 to 2.4 um    21.58 mV      1.51           5.88 ns
+1.5 um, 17 uA, 0.6 to 2.4 um      22.03 mV      1.52           5.70 ns
+1.6 um, 17 uA, 0.6 to 2.4 um      24.34 mV      1.45           5.89 ns
+1.6 um, 17 uA, 2.4 um             25.19 mV      0.80           5.71 ns
+1.7 um, 17 uA, 2.4 um             27.43 mV      0.80           5.92 ns
+1.7 um, third-round drawing       27.51 mV      0.82           5.65 ns
+================================= ============= ============== ==============
+
+The rows above the last are on the second-round drawing, the last on the
+drawing that is committed (section 4.6). The 1.7 um unit gives a span of
+27.5 mV at ss_cold and -40 C, 4 % over the 26.4 mV aimed at, with a step of
+4.0 mV at ff_hot and 125 C and 3.0 mV at tt and 27 C (nominal runs). Each
+trim run on this extraction takes 266 to 271 s of CPU, against 60 s, because
+the 63 unit switches with two fingers each are back in every run.
 
 2. Logic
 ========
@@ -693,6 +736,43 @@ section 1.14 had given every unit the same far load, which hid it. Every
 unit now has its own switch under its own far MIM, and the units of a bit
 stay joined, so the switches of a bit are parallel devices of the schematic's
 one switch of 2^k times 0.3 um.
+
+4.6 Compact drawing, second and third rounds
+--------------------------------------------
+
+Every far MIM now has its own switch under it, its drain stacked straight
+up into its plate, and every far plate sits in a vss Metal5 cage (a tooth
+0.5 um from each side, a wall 1 um beyond the far edge), so each unit sees
+the same neighbours. Faults met:
+
+- A far plate beside another bit's plate coupled 0.25 fF to it, so the
+  non-binary bits of section 4.5 came from neighbours as much as from the
+  shared switch. The cage removed it, and make node-caps gives every far
+  node within 2.1 % of the others.
+- The wider array pushed the bias capacitors' via stacks under the Metal3
+  feeds and shorted avdd to vss. The feeds now start beyond them.
+- The bias resistor was drawn at a fixed length, so LVS failed when the
+  schematic's changed. The script reads it from the schematic.
+- Notches and spacing at the cage's walls (M5.a, M5.b) and a stray Via1 pad
+  (M2.d) were found by DRC and removed.
+- The reset's Metal2 gate line coupled 0.38 fF into bits 3 and 4's drain
+  bars across 4.6 um, because Magic couples long parallel Metal2 at that
+  range, so it runs on Metal1.
+- With the feeds 0.6 um apart over the cell's height, clkd carried 80 fF.
+  Feeds 1 um apart, each stopping at its highest tap, and one reset gate
+  line fed up the axis brought it to 35 fF.
+- Each half of the SR latch sat across the axis from the inverter that
+  drives it, so latpb and latnb crossed the cell (18 fF). Each half now sits
+  on its inverter's side (10 fF).
+- In channel A latn ran beside outp and outn beside clkd, which left them
+  1.2 and 2 fF heavier than their partners. Clear tracks around the latch,
+  output and com nets brought the differences to 0.42 and 0.16 fF.
+
+Bench decision at ss_cold on copies of the extraction with chosen nets'
+wiring removed (diagnostic runs, first side only) put about 1.4 ns in the
+latch, output and clock nets, 0.5 ns in the integrating nodes and 0.55 ns
+in the far plates and gate lines. The third round gave 5.65 ns at ss_cold,
+against 5.71 ns before it.
 
 5. Model
 ========

@@ -412,6 +412,22 @@ proc channel {name pins y_low pitch} {
         incr level [llength $ends]
     }
 
+    # empty tracks each side of every quiet net's track
+    set quiet {}
+    foreach net $::quiet_nets {
+        if {[dict exists $tracks $net]} { lappend quiet [lindex [dict get $tracks $net] 0] }
+    }
+    set shift 0
+    for {set index 0} {$index < $level} {incr index} {
+        if {$index in $quiet} { incr shift $::quiet_gap }
+        set moved($index) [expr {$index + $shift}]
+        if {$index in $quiet && ($index + 1) ni $quiet} { incr shift $::quiet_gap }
+    }
+    foreach net [dict keys $tracks] {
+        dict set tracks $net [lreplace [dict get $tracks $net] 0 0 $moved([lindex [dict get $tracks $net] 0])]
+    }
+    incr level $shift
+
     foreach {net track} $tracks {
         lassign $track index x1 x2
         set ty [expr {$y_low + 0.5 + $index * $pitch}]
@@ -448,6 +464,11 @@ proc side_pins {row side} {
 
 set ports {inp inn clk trim4 trim3 trim2 trim1 trim0 test outp outn avdd vss vcm}
 
+# Nets kept two tracks clear of their channel neighbours and of each other.
+# Next to outp, latn carried 1.2 fF more than latp.
+set quiet_nets {latp latn outp outn com}
+set quiet_gap  2
+
 # input pair and cross-coupled PMOS in the com well, dummies at both ends of each
 set pair_left {
     xminp {dummy sg13_lv_pmos 5 0.26 1 com} {dummy sg13_lv_pmos 2 0.2 1 com}
@@ -455,13 +476,15 @@ set pair_left {
 }
 set pair_right [string map {xminp xminn xmlpp xmlpn} $pair_left]
 
-# read-out and SR PMOS next to the latch, then the tail halves
-set supply_left  {xmivpp xmsrp1 xmsrp2 {xmsw half 1} {xmcs half 4} xmbias}
-set supply_right {xmivnp xmsrn1 xmsrn2 {xmsw half 1} {xmcs half 4} {dummy sg13_lv_pmos 2 1 1 avdd}}
+# tail switch next to the pair, then read-out and SR PMOS and the tail source.
+# Each SR half sits with the inverter that drives it, so only outp and outn
+# cross the axis.
+set supply_left  {{xmsw half 1} xmivpp xmsrn1 xmsrn2 {xmcs half 4} xmbias}
+set supply_right {{xmsw half 1} xmivnp xmsrp1 xmsrp2 {xmcs half 4} {dummy sg13_lv_pmos 2 1 1 avdd}}
 
 # TEST short next to the axis, latch NMOS, resets and SR NMOS
-set latch_left  {xmshp xmlnp xmrlp xmshm xmivpn xmsrp3 xmsrp4}
-set latch_right {xmshn xmlnn xmrln xmshc xmivnn xmsrn3 xmsrn4}
+set latch_left  {xmshp xmlnp xmrlp xmshm xmivpn xmsrn3 xmsrn4}
+set latch_right {xmshn xmlnn xmrln xmshc xmivnn xmsrp3 xmsrp4}
 
 # far-plate gates: inp-side NAND gates and clock buffers on the left, inn-side
 # NAND gates, trim inverters and TEST buffers on the right
@@ -549,6 +572,9 @@ set fd_tracks {2 0 1 1 0 2 h 3}
 # channel A, pair and supply PMOS row, trim array. The first pass only
 # measures, so that the second knows the height of each channel.
 
+# Feeds 1 um apart, to keep the gate lines and clkd off each other
+set feed_pitch 1.0
+
 proc floorplan {dry heights} {
     global rows_y ring_top ring_bottom pitch_x m5_half_x m5_half_y tm1_half
     set ::dry $dry
@@ -603,29 +629,34 @@ proc floorplan {dry heights} {
     set array_top [expr {$base + $ring_top + $::ring_half}]
     set x_array [expr {[lindex $::column_x 9] + $m5_half_x}]
 
+    # clkd rises on the axis to the integrating nodes' resets
+    set reset_line [expr {$base + [dict get $rows_y Ia] + 0.5 * $::pitch_strap}]
+    lappend pins_a [list clkd 0.0 $reset_line above m3]
+
     # Feeds: Metal3 lines beyond the rows that take the array's gate lines and
     # the bias parts down to the channels, and join the channels' supplies.
+    # Each stops at its highest tap.
     set ::feeds [dict create]
     set x_feed [expr {max($x_rows + 1.0, $x_array + 3.8)}]
-    set feed_top [expr {$array_top + 1.0}]
+    set ::feed_base [expr {$y_rows_top + 0.5}]
     foreach {sign nets} {
         -1 {vss AB pbias A avdd AB clkd AB gh B gp0 B gp1 B gp2 B gp3 B gp4 B}
-         1 {avdd A pbias A clkd A testd AB testb AB gn0 B gn1 B gn2 B gn3 B gn4 B}
+         1 {avdd A pbias A testd AB testb AB gn0 B gn1 B gn2 B gn3 B gn4 B}
     } {
         set index 0
         foreach {net channels} $nets {
-            set fx [expr {$sign * ($x_feed + 0.6 * $index)}]
+            set fx [expr {$sign * ($x_feed + $::feed_pitch * $index)}]
             dict set ::feeds $sign $net $fx
-            if {[string match *A* $channels]} { lappend pins_a [list $net $fx $feed_top above m3] }
-            if {[string match *B* $channels]} { lappend pins_b [list $net $fx $feed_top above m3] }
+            if {[string match *A* $channels]} { lappend pins_a [list $net $fx $::feed_base above m3] }
+            if {[string match *B* $channels]} { lappend pins_b [list $net $fx $::feed_base above m3] }
             incr index
         }
     }
 
-    # Channel A spaces its tracks 1 um apart. At 0.6 um the latch nodes
-    # carried a quarter more and their two sides differed by 1.5 fF.
+    # Channel A packs its tracks 0.6 um apart, which keeps the risers short,
+    # and holds its quiet nets clear of the rest.
     set top_b [channel B $pins_b $channel_b_low 0.6]
-    set top_a [channel A $pins_a $channel_a_low 1.0]
+    set top_a [channel A $pins_a $channel_a_low 0.6]
     set measured [list [expr {$top_b - $channel_b_low}] [expr {$top_a - $channel_a_low}]]
     if {$dry} { return $measured }
 
@@ -640,6 +671,7 @@ proc to_feed {net x y} {
     set fx [dict get $::feeds $sign $net]
     hwire metal2 $x $fx $y
     via via2 $fx $y
+    vwire metal3 $fx $y $::feed_base
 }
 
 # ==============================================================================
@@ -715,9 +747,9 @@ proc trim_array {base int_pins} {
         }
 
         # The integrating node's reset sits under the neck, its drain stacked
-        # straight up, its gate line in the gap between the plates' rows. The
-        # line is Metal1 out to the dummy column, because on Metal2 it faced
-        # the drain bars of Fa and Fb and loaded them 0.38 fF more than Fd.
+        # straight up. The two resets share one short Metal1 gate line across
+        # the axis, where clkd comes up from channel A. A line out to the
+        # dummy column and its feed put 12 fF more on clkd.
         set reset [expr {$sign < 0 ? "xmrip" : "xmrin"}]
         lassign [dict get $::instances $reset] model w l ng
         dict incr ::drawn $reset 2
@@ -730,10 +762,11 @@ proc trim_array {base int_pins} {
         rect psd $x1 [expr {$tap_y - 0.18}] 0.0 [expr {$tap_y + 0.18}]
         rect psc [expr {$x1 - $sign * 0.1}] [expr {$tap_y - 0.08}] [expr {-$sign * 0.1}] [expr {$tap_y + 0.08}]
         rect metal1 $x1 [expr {$tap_y - 0.18}] 0.0 [expr {$tap_y + 0.18}]
-        stack 0.0 $tap_y 1 5
-        hwire metal1 $g1 $x9 $line_y
-        via via1 $x9 $line_y
-        to_feed clkd $x9 $line_y
+        set x_strap [expr {$sign * 1.0}]
+        stack $x_strap $tap_y 1 5
+        rect metal5 0.0 [expr {$tap_y - 0.25}] $x_strap [expr {$tap_y + 0.25}]
+        hwire metal1 $g1 0.0 $line_y
+        if {$sign > 0} { stack 0.0 $line_y 1 3 }
 
         # units, with a switch under every far MIM
         set x_tie [expr {[lindex $cx 8] + $sign * $pitch_x / 2.0}]
@@ -792,9 +825,16 @@ proc trim_array {base int_pins} {
             rect metal1 $x_inner [expr {$tap_y - 0.18}] $x9 [expr {$tap_y + 0.18}]
             stack $x9 $tap_y 1 5
 
-            # gate tracks out to the feeds
+            # gate tracks from their innermost unit out to the feeds
+            set index 0
             foreach ty $tracks {
-                rect metal2 $x_inner [expr {$ty - 0.15}] [expr {$x9 + $sign * 0.15}] [expr {$ty + 0.15}]
+                set start 8
+                for {set j 8} {$j >= 1} {incr j -1} {
+                    if {$frow ne "Fd" || [dict get $::fd_tracks [lindex $bits [expr {$j - 1}]]] == $index} { set start $j }
+                }
+                set x_start [expr {[lindex $cx $start] - $sign * $pitch_x / 2.0}]
+                rect metal2 $x_start [expr {$ty - 0.15}] [expr {$x9 + $sign * 0.15}] [expr {$ty + 0.15}]
+                incr index
             }
             if {$frow ne "Fd"} {
                 to_feed $gate $x9 [lindex $tracks 0]

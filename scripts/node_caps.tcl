@@ -7,6 +7,8 @@
 namespace eval node_caps {
     variable plates {fp0 fp1 fp2 fp3 fp4 fn0 fn1 fn2 fn3 fn4 fh}
     variable pairs {latp latn outp outn latpb latnb srp srn}
+    variable timing {latp latn latpb latnb outp outn srp srn com tail clkd clkb
+                     gp0 gp1 gp2 gp3 gp4 gn0 gn1 gn2 gn3 gn4 gh}
 }
 
 # SPICE number with an optional scale suffix, in farads or um
@@ -201,6 +203,11 @@ proc node_caps::figures {netlist_path layout_path} {
         lappend differences $difference
     }
     lappend figures complementary_difference_max_ff [tcl::mathfunc::max {*}$differences]
+
+    # nets that set the decision time
+    foreach net $node_caps::timing {
+        lappend figures ${net}_ff [expr {[total $netlist $net] * $ff}]
+    }
     lappend figures area_um2 [area $layout_path]
     return $figures
 }

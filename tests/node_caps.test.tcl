@@ -74,6 +74,18 @@ harness::case "largest complementary difference" {
     harness::near [dict get $figures complementary_difference_max_ff] 0.8 1e-6 largest
 }
 
+harness::case "nets that set the decision time" {
+    harness::near [dict get $figures latp_ff] 3.0 1e-6 latp
+    harness::near [dict get $figures latpb_ff] 2.0 1e-6 latpb
+    harness::near [dict get $figures com_ff] 3.0 1e-6 com
+    harness::near [dict get $figures tail_ff] 5.0 1e-6 tail
+    harness::near [dict get $figures clkd_ff] 20.0 1e-6 clkd
+    harness::near [dict get $figures gp4_ff] 44.0 1e-6 gp4
+    harness::near [dict get $figures gn0_ff] 50.0 1e-6 gn0
+    harness::near [dict get $figures gh_ff] 39.0 1e-6 gh
+    harness::rejects "*net clkd not found*" { node_caps::figures [variant no_clkd {"C53 clkd vss 20f" ""}] $cell }
+}
+
 harness::case "area from paint and uses, not the checkpaint" {
     harness::near [dict get $figures area_um2] 14.0 1e-6 area
 }

@@ -77,4 +77,22 @@ C35 latpb vss 2f
 C36 latnb vss 1.2f
 C37 srp vss 0.5f
 C38 srn vss 0.5f
+
+* nets that set the decision time: com and tail share 1 fF
+C50 com vss 2f
+C51 com tail 1f
+C52 tail vss 4f
+C53 clkd vss 20f
+C54 clkb vss 30f
+C55 gp0 vss 40f
+C56 gp1 vss 41f
+C57 gp2 vss 42f
+C58 gp3 vss 43f
+C59 gp4 vss 44f
+C60 gn0 vss 50f
+C61 gn1 vss 51f
+C62 gn2 vss 52f
+C63 gn3 vss 53f
+C64 gn4 vss 54f
+C65 gh vss 39f
 .ends comparator

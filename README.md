@@ -37,7 +37,7 @@ The blocks are listed below, one file each.
 | Sampling switch | `cells/bootstrap_switch.spice` | T-switch, one cap_cmim boost capacitor, middle node to VCM while holding, cascoded gate pull-down |
 | Capacitor DAC half | `cells/cdac.spice` | 64/32/16/8/4/2/1 units of about 30 fF, no termination (typed out by `scripts/gen_cdac.tcl`) |
 | Bottom-plate driver | `cells/dac_driver.spice` | PMOS to VREF, NMOS to VSS, long-channel VCM switch, break-before-make, one size parameter |
-| Comparator | `cells/comparator.spice`, `layout/comparator.tcl` | StrongARM with PMOS input pair, SR latch, 5-bit complementary trim arrays, half-step unit, TEST T-switch; drawn in Magic, 14954 um2 |
+| Comparator | `cells/comparator.spice`, `layout/comparator.tcl` | StrongARM with PMOS input pair, SR latch, 5-bit complementary trim arrays, half-step unit, TEST T-switch; drawn in Magic, 10691 um2 |
 | SAR logic | `rtl/sar_logic.sv`, `flow/` | Thermometer shift register, dir flip-flops, result latches; OpenROAD flow settings and constraints |
 | Top level | `cells/gyrtrimsar.spice` | Wiring of the blocks |
 | Model | `model/gyrtrimsar_model.sv` | Real-number model of the sampling, array and comparator around `rtl/sar_logic.sv` |
