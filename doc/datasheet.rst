@@ -176,7 +176,9 @@ the model, because ngspice has no periodic noise analysis.
 The design benches of the blocks are not rows of the specification and are
 not run by CI. The table below gives their figures from ``signoff sim`` at
 each corner at commit 2672e20, with the switch, array and drivers as
-schematics and the comparator as its extraction.
+schematics and the comparator as the extraction of its first drawing. They
+were not run again on the compact comparator, whose input is 4 to 5 fF
+lighter.
 
 ================================================ ============ =========== =========== ===========
 Figure                                           Budget       tt          ss_cold     ff_hot

@@ -453,9 +453,8 @@ section 1.
 The drawn comparator and its benches were read as layout, netlists and
 decks, its layout was extracted flat in a copy with the integrating and
 input nets split at their via joints, and CI was run again in a clean clone.
-G1 to G6 are carried by the compact redraw of the comparator, which is not
-built in this release, so their rows name the pending item that holds the
-measured figure. G7 to G11 are repairs of the benches and records.
+G1 to G6 are carried by the compact redraw of the comparator, G7 to G11 are
+repairs of the benches and records.
 
 .. list-table::
    :header-rows: 1
@@ -470,16 +469,25 @@ measured figure. G7 to G11 are repairs of the benches and records.
      - Each integrating node carries 44.5 and 46.1 fF of drawn wiring, so
        the span at ss, 1.08 V and -40 C is 15.0 mV against 24 mV.
      - Serious
-     - None yet. A compact drawing with the MIMs over or beside the pair
-       and latch and via stacks in place of trunks waits for the redraw.
-     - Row trim_span on the extraction (CI run, listed as trim_span).
+     - The comparator is redrawn compact, with the trim array over the
+       pair and latch, the integrating nodes taken down by a Metal5 neck
+       and bar, and no trunk field (10,691 um2 against 14,954 um2). Each
+       node still carries 26.6 fF, 12.9 fF of it to its own units, against
+       15 fF (listed as comparator_layout_targets), and the unit was made
+       1.7 um a MIM to reach the span.
+     - Row trim_span on the extraction (CI run); make node-caps in make
+       test prints the node capacitances.
    * - G2
      - An off unit's far node (1.32 fF) and middle node (0.87 fF) leave it
        switching 0.37 of its 1.075 fF.
      - Serious
-     - None yet, as G1.
-     - step_mv of bench trim against the unit's designed capacitance
-       (listed as trim_span).
+     - Every unit has its own switch under its far MIM. A switch shared by
+       a bit's plate made the bits non-binary on the extraction (design
+       notes, section 4.5). The far node is 1.92 to 1.97 fF a unit,
+       equal within 2.1 %, against 0.3 fF (listed as
+       comparator_layout_targets).
+     - step_mv and centre_step_mv of bench trim (CI run); far-plate
+       capacitance a unit printed by make node-caps.
    * - G3
      - A switch on the integrating-node side would spread the step from
        0.50 to 1.57 of its tt value over the corners.
@@ -490,25 +498,30 @@ measured figure. G7 to G11 are repairs of the benches and records.
      - The step follows AVDD (-19% and +17% at 1.08 and 1.32 V), because
        the tail source runs in triode.
      - Serious
-     - None yet. A tail whose current does not follow AVDD - com waits for
-       the redraw. The model carries the measured supply term.
-     - Bench model's step at 27 C and 1.08, 1.2 and 1.32 V (listed as
-       trim_span).
+     - Not fixed. Four tails were run; the ones that met the supply term
+       slowed the decision past its row with the units that the span
+       needs (design notes, section 1.15). The step is set with k
+       measured at every corner and temperature.
+     - Design bench supply_step, recorded in the design notes; listed as
+       step_supply_term.
    * - G5
      - latn carries 4.2 fF more than latp and intn 1.6 fF more than intp,
        consistent with a mean untrimmed offset of -1.94 mV.
      - Serious
-     - None yet. Mirror-image complementary nets wait for the redraw.
-     - make offset-sigma on the extraction (listed as offset_sigma_run).
+     - Mirror-image nets: intp and intn 0.011 fF apart, latp and latn
+       0.42 fF, outp and outn 0.16 fF (make node-caps). A held-off copy of
+       the half-step unit on intn removed a systematic -0.7 mV (design
+       notes, section 1.17).
+     - make offset-sigma on the extraction (doc/offset_sigma.rst).
    * - G6
      - The 20 um pair loads each input with about 21 fF and the drawing
        adds 11.6 fF, so the top plate is 43.0 to 46.6 fF and inputs 1 and
        254 read 0 and 255.
      - Serious
-     - Budget revised to 24 fF for the comparator input. The drawing waits
-       for the redraw.
-     - Bench top_plate on the extraction; dc_inputs (CI run) and make
-       adc-sweep (listed as comparator_input_capacitance).
+     - The input wiring fell to 6.0 and 6.1 fF, but the TEST short is not
+       beside the pair, so the input is 24.8 to 29.4 fF against 24 fF.
+     - Bench top_plate on the extraction at three corners (listed as
+       comparator_input_capacitance); dc_inputs (CI run).
    * - G7
      - The noise deck carried the first cut's 400 um resistor and 16x tail,
        so every search saw 1.29 times the noise.
@@ -580,15 +593,20 @@ so their runs are those of the redraw.
        weights, and a release skew of 50 ps moves the centre step by 30 to
        50%.
      - Serious
-     - Every bit built of copies of one unit cell, far plates released
-       from one edge. Waits for the redraw.
-     - centre_step_mv and step_mv of bench trim (CI run).
+     - Every bit and the half-step unit are copies of one unit with its
+       own switch. Every plate is held at VSS through reset and released
+       by clkb rising, three inverters ahead of clkd, by NAND gates sized
+       for their 31 to 48 fF lines (design notes, section 1.18).
+     - centre_step_mv and step_mv of bench trim (CI run); decision_memory_mv
+       of bench trim.
    * - S2
      - Code 16 carries half a step, and 0.3 fF between the integrating
        nodes is worth about 0.6 mV.
      - Serious
      - The untrimmed offset is the mean of codes 15 and 16 in benches trim,
-       offset and model. Node matching waits for the redraw.
+       offset and model. intp and intn are 0.011 fF apart with 0.056 fF
+       between them; latp and latn are 0.42 fF apart (listed as
+       comparator_layout_targets).
      - offset_untrimmed_mv of bench trim; make offset-sigma's mean.
    * - S3
      - At tt, 125 C and 1.2 V a pair that follows kT/q reaches 3.9 mV of
@@ -601,7 +619,9 @@ so their runs are those of the redraw.
        capacitance counts twice, so the DC table reached 1.56 LSB.
      - Serious
      - Cp in differential mode at most 36 fF, sampling line 0.14 LSB.
-     - Bench top_plate; make adc-sweep's code-edge inputs.
+     - Bench top_plate at three corners on the extraction (listed as
+       comparator_input_capacitance); make adc-sweep's code-edge inputs
+       (listed as adc_sweep_record).
    * - S5
      - 90 trim runs at 30 s and three adc runs at 10 minutes already pass
        120 CPU-minutes.
@@ -622,8 +642,12 @@ so their runs are those of the redraw.
    * - M3
      - Edge units switch about 9% more.
      - Minor
-     - A ring of dummy units around the trim array. Waits for the redraw.
-     - step_mv of bench trim (listed as trim_span).
+     - A ring of Metal5 and TopMetal1 dummies on VSS around the array and
+       a VSS cage around every far plate, so every unit has the same
+       neighbours; the dummies carry no MIM (listed as
+       comparator_layout_targets).
+     - Far-plate capacitance a unit from make node-caps (1.92 to 1.97 fF);
+       step_mv of bench trim (CI run).
 
 7. Review of the trim change
 ============================
