@@ -115,6 +115,11 @@ the mean of the trip points at those two codes. The tester refuses a code
 outside 0 to 31, writes its run file only once the search has finished and
 never writes over an existing run file.
 
+One code moves the trip point by about 3.0 mV at tt, 2.25 mV at ss_cold and
+3.5 mV at ff_hot, at 27 C, and the range reaches at least 27.35 mV each side
+of code 16 at ss_cold and -40 C (bench trim, CI run). With TEST high the
+half-step unit moves the trip point by half a step and 0.03 to 0.31 mV more.
+
 5. Inputs and references
 ========================
 
@@ -145,18 +150,18 @@ met is marked pending, with its best figure, and is listed in
 ================================== ================================= ========== ========================== ========= ============================================ ===================
 Parameter                          Condition                         Limit      Figure                     Margin    Source                                       Run
 ================================== ================================= ========== ========================== ========= ============================================ ===================
-Offset after trim                  27 C code held, -40 to 125 C      ±3.9 mV    -3.25 to +1.33 mV          0.65 mV   extracted layout                             trim, 90 runs
-Offset after trim, stretch         as above                          ±2.5 mV    -3.25 mV (missed in 1 run) -0.75 mV  extracted layout                             trim, 90 runs
-Trim range, each side of code 16   every corner, temperature, sample ≥ 24 mV    15.02 mV (pending)         -8.98 mV  extracted layout                             trim, 90 runs
-Trim cover of the untrimmed offset as above                          ≥ 0 mV     11.43 mV                   11.43 mV  extracted layout                             trim, 90 runs
-Decision time, 0.5 mV overdrive    converter load, ss_cold worst     ≤ 6 ns     5.633 ns                   0.367 ns  extracted layout                             decision, 3 corners
+Offset after trim                  27 C code held, -40 to 125 C      ±3.9 mV    -1.88 to +1.64 mV          2.02 mV   extracted layout                             trim, 90 runs
+Offset after trim, stretch         as above                          ±2.5 mV    -1.88 to +1.64 mV          0.62 mV   extracted layout                             trim, 90 runs
+Trim range, each side of code 16   every corner, temperature, sample ≥ 24 mV    27.35 mV                   3.35 mV   extracted layout                             trim, 90 runs
+Trim cover of the untrimmed offset as above                          ≥ 0 mV     26.17 mV                   26.17 mV  extracted layout                             trim, 90 runs
+Decision time, 0.5 mV overdrive    converter load, ss_cold worst     ≤ 6 ns     5.652 ns                   0.348 ns  extracted layout                             decision, 3 corners
 Eight DC inputs after trim, tt     nominal                           ≤ 1 LSB    1 LSB                      0 LSB     extracted comparator, other blocks schematic adc at tt
 Eight DC inputs after trim         every corner                      ≤ 1 LSB    1 LSB                      0 LSB     extracted comparator, other blocks schematic adc, 3 corners
 Power from AVDD, DVDD, VREF, VCM   tt, 27 C, 1.2 V, 5 MS/s           ≤ 150 uW   74.5 uW                    75.5 uW   extracted comparator, other blocks schematic adc at tt
 Model against transistors          eight DC inputs, every corner     ≤ 1 code   1 code                     0 code    model and transistors                        adc, 3 corners
-DNL, largest                       ramp of 16 steps a code           ≤ 0.5 LSB  0.184 LSB                  0.316 LSB model                                        model, 30 runs
-INL, largest, endpoint             as above                          ≤ 0.75 LSB 0.180 LSB                  0.570 LSB model                                        model, 30 runs
-SNDR near Nyquist, stretch         2.485 MHz, 0.95 V                 ≥ 48 dB    49.27 dB                   1.27 dB   model                                        model, 30 runs
+DNL, largest                       ramp of 16 steps a code           ≤ 0.5 LSB  0.130 LSB                  0.370 LSB model                                        model, 30 runs
+INL, largest, endpoint             as above                          ≤ 0.75 LSB 0.165 LSB                  0.585 LSB model                                        model, 30 runs
+SNDR near Nyquist, stretch         2.485 MHz, 0.95 V                 ≥ 48 dB    49.28 dB                   1.28 dB   model                                        model, 30 runs
 Logic bench failures               model, RTL and gates              0          0                                    model and logic                              logic
 Unknown outputs after reset        Icarus Verilog                    0          0                                    logic                                        logic
 Worst slack, slow Liberty          5 % derate                        ≥ 0 ns     0.0061 ns                  0.0061 ns routed logic                                 flow
@@ -193,13 +198,16 @@ MSB bottom-plate time constant                   1.1 ns       0.32 ns     0.45 n
 MSB bottom-plate error at 7.5 ns                 0.07 LSB     0.0001 LSB  0.0001 LSB  0.007 LSB
 ================================================ ============ =========== =========== ===========
 
-The whole top plate is 43.0 to 46.6 fF over the corners (bench top_plate,
-against 30 ± 9 fF), and bench model reads its differential-mode parasitic as
-48.2 to 50.4 fF in the CI run. The untrimmed offset sigma of the extracted
-comparator is 1.728 mV over twenty samples at tt (``make offset-sigma``,
-commit 2672e20), against a target of 1.6 mV. Charge injection, settling at
-ss_cold, the top plate and the offset sigma miss their budgets and are listed
-in ``signoff/pending``.
+The whole top plate is 38.3 to 42.0 fF over the corners, of which the
+comparator's input is 24.8 to 29.4 fF (bench top_plate on the compact
+comparator's extraction, ``signoff sim`` at commit 4a0a941, against 30 ± 9 fF
+and 24 fF), and bench model reads its differential-mode parasitic as 41.2 to
+42.4 fF in the CI run. The untrimmed offset sigma of the compact comparator is
+1.565 mV over twenty samples at tt, with a mean of +0.457 mV (``make
+offset-sigma`` on a clone of commit 4a0a941), against 1.6 mV and 0.3 mV.
+Charge injection, settling at ss_cold, the top plate, the comparator's input
+and the offset's mean miss their budgets and are listed in
+``signoff/pending``.
 
 8. Area
 =======

@@ -329,9 +329,12 @@ and 125 C (section 3.8), from charge left on the floating far plates of off
 units. Each bit's switch gate is now NAND(bit, clkb), so every plate is
 held at VSS while the comparator resets and the off ones are released
 together before the tail turns on. Bench trim prints the trip point at
-code 31 after eight decisions of one sign less the trip point after eight
-of the other: -0.030, 0.026 and 0.007 mV at ss_cold, tt and ff_hot on the
-schematic with lumped loads.
+code 31 after four decisions of one sign less the trip point after four of
+the other: -0.030, 0.026 and 0.007 mV at ss_cold, tt and ff_hot on the
+schematic with lumped loads (eight decisions each way then), and -0.112 to
++0.017 mV over the 90 runs of the CI run of commit 9709144 on the
+extraction, where four runs exceed 0.1 mV by up to 0.012 mV. The figure
+leans negative at every corner, so what is left is not the far plates'.
 
 1.17 Systematic offset of the half-step unit
 --------------------------------------------
@@ -384,6 +387,29 @@ drawing that is committed (section 4.6). The 1.7 um unit gives a span of
 4.0 mV at ff_hot and 125 C and 3.0 mV at tt and 27 C (nominal runs). Each
 trim run on this extraction takes 266 to 271 s of CPU, against 60 s, because
 the 63 unit switches with two fingers each are back in every run.
+
+1.20 Strength of the trim against temperature
+---------------------------------------------
+
+The table gives k, the step at each temperature over the step at 27 C at
+the same corner, supply and sample (step_mv of bench trim, CI run of
+commit 9709144, ten samples each). The pair stays below kT/q at every
+corner, which the plan's residual budget needs when hot.
+
+============ ============= ============= ============= =============
+Corner       k at -40 C    k at 125 C    kT/q, -40 C   kT/q, 125 C
+============ ============= ============= ============= =============
+tt           0.887 - 0.888 1.185 - 1.188 0.777         1.326
+ss_cold      0.809 - 0.812 1.299 - 1.305 0.777         1.326
+ff_hot       0.917 - 0.919 1.137 - 1.140 0.777         1.326
+============ ============= ============= ============= =============
+
+The step at 27 C is 3.0 mV at tt (1.2 V), 2.25 mV at ss_cold (1.08 V) and
+3.52 mV at ff_hot (1.32 V); the supply term of section 1.15 is the rest of
+the spread between them. Offset after trim stays within -1.88 to +1.64 mV
+over the 90 runs, inside the 2.5 mV stretch, because the untrimmed offset
+of these samples lies within -1.60 to +4.21 mV and the centre step is 0.73
+to 0.88 times the mean.
 
 2. Logic
 ========
@@ -559,6 +585,15 @@ step of 0.817 mV. Both cases stay in as listed misses, pinned to their
 results (``signoff sim`` of bench tester_check at tt on the extraction,
 592.5 s of CPU, uncommitted tree on commit 79d5428). The shift of the
 half-step unit is a matter of the trim array, which waits for its rework.
+
+On the compact comparator every one of the six cases passes (``signoff sim``
+of bench tester_check at tt on the extraction of commit 4a0a941, 739 s of
+CPU): code 19 with TEST high trips 0.108 mV below the midpoint of codes 18
+and 19, about as far as the case sits below it, and the search held code
+18; the offset 19.1 mV case holds code 22, the nearest. Both misses left the
+list; a first guess that kept the boundary case listed, from its miss on the
+schematic with lumped loads, would have failed the runner, because the
+runner fails a listed miss that passes.
 
 3.10 Tester cases and the run file
 ----------------------------------

@@ -12,14 +12,15 @@ design carries, and the bench or row that covers it now. A finding whose
 covering run is not built yet names the open item in ``signoff/pending``.
 
 Every figure in the tables names its run and its view. "CI run" is the
-clean-clone run of ``make test`` on commit 68b2d50, in which bench
+clean-clone run of ``make test`` on commit 9709144, in which bench
 trim, bench decision, bench adc and bench model simulate the comparator from
 the extraction of its layout and every other analog block from its
 schematic, and the kit cells of the comparator benches from the kit's layout
 with its extracted capacitance. Design benches (sampling, top_plate,
 dac_settle) are not run by CI. Their figures come from ``signoff sim`` runs
 at commit 2672e20, with the switch, array and drivers as schematics and the
-comparator as its extraction.
+comparator as the extraction of its first drawing, except bench top_plate,
+which was run again at commit 4a0a941 on the compact drawing.
 
 .. list-table::
    :header-rows: 1
@@ -62,8 +63,8 @@ comparator as its extraction.
      - Unit of 30 fF, no termination, parasitic held to 30 plus or minus
        9 fF and written beside the cdac.
      - Row dc_inputs at inputs 1 and 254 (bench adc, CI run: 1 LSB at tt, 1 LSB at ss_cold, 1 LSB at ff_hot).
-       Whole top plate on the extraction 43.0 to 46.6 fF (bench top_plate,
-       commit 2672e20), listed as comparator_input_capacitance.
+       Whole top plate on the compact extraction 38.3 to 42.0 fF (bench
+       top_plate, commit 4a0a941), listed as comparator_input_capacitance.
    * - R5
      - At ss_cold an NMOS VCM switch at 0.5 V has 0.58 V of drive against
        a 0.63 V threshold.
@@ -83,9 +84,10 @@ comparator as its extraction.
      - 31 minimum MIM units add 70 fF to an integrating node and slow the
        decision to about 7.4 ns at ss_cold.
      - Serious
-     - Trim unit of two minimum MIMs in series (about 1 fF).
+     - Trim unit of two MIMs in series, 1.7 um a side since the compact
+       redraw (about 2.3 fF).
      - Row decision_time at ss_cold with the array at its slowest code
-       (bench decision on the extraction, CI run: 5.633 ns).
+       (bench decision on the extraction, CI run: 5.652 ns).
    * - R8
      - An NMOS far-plate switch on a node precharged to AVDD lets the
        floating plate fall below ground.
@@ -135,9 +137,9 @@ comparator as its extraction.
      - An NMOS pair of 3.4 um2 a device adds 20 fF to each top plate.
      - Serious
      - PMOS input pair, component budgets on the top plate.
-     - Bench top_plate on the extraction (commit 2672e20); row dc_inputs
-       at inputs 1 and 254 (CI run). Listed as
-       comparator_input_capacitance.
+     - Bench top_plate on the compact extraction (commit 4a0a941): input
+       24.8 to 29.4 fF; row dc_inputs at inputs 1 and 254 (CI run). Listed
+       as comparator_input_capacitance.
    * - B3
      - About 1,530 devices over 3 us could take 15 to 46 minutes a run.
      - Serious
@@ -182,9 +184,9 @@ the specification and the changed plan, with the findings in section 3.
      - Budget at the largest step: untrimmed sigma target lowered to
        1.6 mV, which allows 4.97 mV (3.1 sigma) at 125 C.
      - Row offset_after_trim at 125 C, ten samples at each corner (bench
-       trim). The twenty-sample sigma run of bench offset on the
-       extraction (make offset-sigma, commit 2672e20) gives 1.728 mV, over
-       the target and listed as offset_sigma_run.
+       trim). The twenty-sample sigma run of bench offset on the compact
+       extraction (make offset-sigma, clone of commit 4a0a941) gives
+       1.565 mV, inside the target (1.728 mV on the first drawing).
 
 3. Review of the changed plan
 =============================
@@ -360,10 +362,10 @@ section 1.
        middle node may cut the step by a third.
      - Serious
      - Units joined at their top plates, a far-plate switch for each unit,
-       fixed load removed, reference doubled and tail 24x. The span on the
-       extraction is still short at ss_cold and -40 C.
-     - Row trim_span on the extraction (CI run: 15.02 mV at ss_cold, -40 C, 18.62 mV at ss_cold, 27 C, 21.26 mV at tt, -40 C, at least 24.20 mV elsewhere). Listed with its
-       attempts.
+       fixed load removed, reference doubled and tail 24x; then the compact
+       redraw with 1.7 um units (G1, G2).
+     - Row trim_span on the extraction (CI run: at least 27.35 mV, at
+       ss_cold and -40 C).
    * - F10
      - make test took 193 CPU-minutes and does not fit a two-core CI.
      - Serious
@@ -420,7 +422,7 @@ section 1.
      - Minor
      - Seven sg13g2_mux2_1 inputs and a sg13g2_dlhrq_1 on outp, one
        sg13g2_inv_1 on outn, 4 fF of route each.
-     - Row decision_time on the extraction (CI run: 2.429 ns at tt, 5.633 ns at ss_cold, 1.583 ns at ff_hot).
+     - Row decision_time on the extraction (CI run: 2.331 ns at tt, 5.652 ns at ss_cold, 1.460 ns at ff_hot).
    * - F16
      - No set-up or integration section, a silent 25-minute convert, a
        failed rerun that deletes the last good run, codes outside 0 to 31
@@ -512,7 +514,9 @@ repairs of the benches and records.
        0.42 fF, outp and outn 0.16 fF (make node-caps). A held-off copy of
        the half-step unit on intn removed a systematic -0.7 mV (design
        notes, section 1.17).
-     - make offset-sigma on the extraction (doc/offset_sigma.rst).
+     - make offset-sigma on the extraction, clone of commit 4a0a941:
+       sigma 1.565 mV, mean +0.457 mV against 0.3 mV (doc/offset_sigma.rst;
+       listed as offset_sigma_run).
    * - G6
      - The 20 um pair loads each input with about 21 fF and the drawing
        adds 11.6 fF, so the top plate is 43.0 to 46.6 fF and inputs 1 and
@@ -561,7 +565,7 @@ repairs of the benches and records.
      - Bench decision at ss_cold on the extraction with 31 fF from com to
        VSS, given through the cell's extracted key in a configuration made
        for that run alone.
-     - 5.756 ns against 5.633 ns without it, 0.244 ns inside the row
+     - on the first drawing, 5.756 ns against 5.633 ns without it, 0.244 ns inside the row
        (``signoff sim`` at ss_cold; design notes, section 4.3). Listed as
        well_capacitance.
    * - G11
@@ -607,7 +611,8 @@ so their runs are those of the redraw.
        offset and model. intp and intn are 0.011 fF apart with 0.056 fF
        between them; latp and latn are 0.42 fF apart (listed as
        comparator_layout_targets).
-     - offset_untrimmed_mv of bench trim; make offset-sigma's mean.
+     - offset_untrimmed_mv of bench trim; make offset-sigma's mean, +0.457 mV
+       (listed as offset_sigma_run).
    * - S3
      - At tt, 125 C and 1.2 V a pair that follows kT/q reaches 3.9 mV of
        residual at an untrimmed offset of 4.5 mV.

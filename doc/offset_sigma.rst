@@ -21,7 +21,7 @@ to code 31 over 31.
 2. Results
 ==========
 
-Mean untrimmed offset -1.941 mV, sigma 1.728 mV over 20 samples (n-1 in
+Mean untrimmed offset 0.457 mV, sigma 1.565 mV over 20 samples (n-1 in
 the sigma), against the 1.6 mV target of the offset budget.
 
 .. list-table::
@@ -33,102 +33,102 @@ the sigma), against the 1.6 mV target of the offset budget.
      - Step (mV)
      - Note
    * - 1
-     - -0.655
-     - -0.091
-     - 1.605
+     - 0.972
+     - 2.164
+     - 3.002
      - 
    * - 2
-     - -5.170
-     - -4.652
-     - 1.601
+     - -1.569
+     - -0.332
+     - 3.006
      - 
    * - 3
-     - -0.420
-     - 0.151
-     - 1.601
+     - -1.129
+     - 0.016
+     - 3.003
      - 
    * - 4
-     - -0.621
-     - -0.050
-     - 1.603
+     - 1.121
+     - 2.349
+     - 2.985
      - 
    * - 5
-     - -3.033
-     - -2.503
-     - 1.601
+     - 2.069
+     - 3.191
+     - 2.988
      - 
    * - 6
-     - -2.019
-     - -1.474
-     - 1.602
+     - 0.926
+     - 2.112
+     - 3.019
      - 
    * - 7
-     - -1.913
-     - -1.350
-     - 1.602
+     - 1.954
+     - 3.248
+     - 3.014
      - 
    * - 8
-     - -3.262
-     - -2.700
-     - 1.602
+     - 2.503
+     - 3.718
+     - 3.012
      - 
    * - 9
-     - -1.588
-     - -1.014
-     - 1.608
+     - 0.762
+     - 1.948
+     - 2.989
      - 
    * - 10
-     - -1.265
-     - -0.677
-     - 1.602
+     - 2.201
+     - 3.332
+     - 3.005
      - 
    * - 11
-     - 0.430
-     - 0.973
-     - 1.599
+     - 0.575
+     - 1.785
+     - 3.004
      - 
    * - 12
-     - -0.181
-     - 0.407
-     - 1.603
+     - 0.424
+     - 1.625
+     - 3.019
      - 
    * - 13
-     - -2.920
-     - -2.349
-     - 1.601
+     - -0.342
+     - 0.836
+     - 3.004
      - 
    * - 14
-     - 0.369
-     - 0.897
-     - 1.599
+     - 1.363
+     - 2.617
+     - 3.019
      - 
    * - 15
-     - -1.771
-     - -1.199
-     - 1.604
+     - 0.113
+     - 1.312
+     - 3.015
      - 
    * - 16
-     - -1.311
-     - -0.765
-     - 1.605
+     - -0.498
+     - 0.747
+     - 3.005
      - 
    * - 17
-     - -1.204
-     - -0.656
-     - 1.607
+     - 0.018
+     - 1.143
+     - 2.993
      - 
    * - 18
-     - -5.123
-     - -4.556
-     - 1.611
+     - 1.678
+     - 2.969
+     - 3.005
      - 
    * - 19
-     - -1.908
-     - -1.289
-     - 1.599
+     - -4.298
+     - -3.054
+     - 3.018
      - 
    * - 20
-     - -5.255
-     - -4.689
-     - 1.610
+     - 0.298
+     - 1.472
+     - 2.993
      - 

@@ -69,18 +69,18 @@ comes from the clean-clone CI run of 68b2d50 (`make test`,
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
-| Offset after trim | ±3.9 mV | -3.25 to +1.33 mV | extracted layout |
-| Offset after trim, stretch | ±2.5 mV | -3.25 mV (missed in 1 run) | extracted layout |
-| Trim range, each side of code 16 | ≥ 24 mV | 15.02 mV (pending) | extracted layout |
-| Trim cover of the untrimmed offset | ≥ 0 mV | 11.43 mV | extracted layout |
-| Decision time, 0.5 mV overdrive | ≤ 6 ns | 5.633 ns | extracted layout |
+| Offset after trim | ±3.9 mV | -1.88 to +1.64 mV | extracted layout |
+| Offset after trim, stretch | ±2.5 mV | -1.88 to +1.64 mV | extracted layout |
+| Trim range, each side of code 16 | ≥ 24 mV | 27.35 mV | extracted layout |
+| Trim cover of the untrimmed offset | ≥ 0 mV | 26.17 mV | extracted layout |
+| Decision time, 0.5 mV overdrive | ≤ 6 ns | 5.652 ns | extracted layout |
 | Eight DC inputs after trim, tt | ≤ 1 LSB | 1 LSB | extracted comparator, other blocks schematic |
 | Eight DC inputs after trim | ≤ 1 LSB | 1 LSB | extracted comparator, other blocks schematic |
 | Power from AVDD, DVDD, VREF, VCM | ≤ 150 uW | 74.5 uW | extracted comparator, other blocks schematic |
 | Model against transistors | ≤ 1 code | 1 code | model and transistors |
-| DNL, largest | ≤ 0.5 LSB | 0.184 LSB | model |
-| INL, largest, endpoint | ≤ 0.75 LSB | 0.180 LSB | model |
-| SNDR near Nyquist, stretch | ≥ 48 dB | 49.27 dB | model |
+| DNL, largest | ≤ 0.5 LSB | 0.130 LSB | model |
+| INL, largest, endpoint | ≤ 0.75 LSB | 0.165 LSB | model |
+| SNDR near Nyquist, stretch | ≥ 48 dB | 49.28 dB | model |
 | Logic bench failures | 0 | 0 | model and logic |
 | Unknown outputs after reset | 0 | 0 | logic |
 | Worst slack, slow Liberty | ≥ 0 ns | 0.0061 ns | routed logic |
@@ -96,10 +96,10 @@ CPU-minutes for the whole of make test).
 
 | Bench | CPU a run | Runs in make test | Budget a run |
 |---|---|---|---|
-| trim | 155 to 209 s, mean 181 s | 90 | 60 s |
+| trim | 247 to 370 s, mean 294 s | 90 | 60 s |
 | adc | 1574 s at tt, 1703 s at ss_cold, 1514 s at ff_hot | 3 | 12 min |
-| model | 41 to 85 s | 30, and 30 more for the planted array fault | 30 s |
-| decision | 361 s at tt, 374 s at ss_cold, 370 s at ff_hot | 3, 3 in the comparator configuration and 3 for the planted tail fault | |
+| model | 54.5 to 60.7 s at tt, 101.9 to 136.9 s at ss_cold and ff_hot | 30, and 30 more for the planted array fault | 30 s |
+| decision | 472 s at tt, 467 s at ss_cold, 474 s at ff_hot | 3, 3 in the comparator configuration and 3 for the planted tail fault | |
 | flow | 59 s | 1 | |
 
 ## 4. Building and testing
