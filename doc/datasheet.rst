@@ -145,7 +145,9 @@ parameters from block runs at the same corner and sample. Offset rows cover
 tt, ss_cold and ff_hot, each at -40, 27 and 125 C with ten mismatch samples,
 and the conversion rows the nominal sample at each corner. A row that is not
 met is marked pending, with its best figure, and is listed in
-``signoff/pending``.
+``signoff/pending``. One of the 90 trim runs (ss_cold, 27 C, sample 1)
+stalled in the simulator and gave no figure, so the trim rows give the other
+89 and are listed as pending.
 
 ================================== ================================= ========== ========================== ========= ============================================ ===================
 Parameter                          Condition                         Limit      Figure                     Margin    Source                                       Run

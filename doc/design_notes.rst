@@ -689,6 +689,19 @@ not met (``signoff/pending``, adc_run_time). All runs were ``signoff sim``
 of bench adc, one at a time beside other runs on the machine, on the
 uncommitted tree on commit 79d5428.
 
+3.15 Trim run stalled on the compact extraction
+-----------------------------------------------
+
+In the CI run of commit 9709144, bench trim at ss_cold, 27 C and 1.08 V,
+mismatch sample 1, stopped advancing in the half-step search at code 15
+with TEST high: ngspice's time steps collapsed, and signoff stopped the
+bench at its 20-minute limit, so the trim rows had no figure for that run.
+A ``signoff sim`` of samples 1 and 2 at that corner and temperature stalled
+at the same place in sample 1 and finished sample 2 in 275.5 s. The other 89
+runs met every trim row. The stall is listed in ``signoff/pending`` under
+the three trim rows; mending it means a change of the rig's tolerance or
+step limit and the whole trim run again.
+
 4. Layout
 =========
 

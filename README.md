@@ -69,10 +69,10 @@ comes from the clean-clone CI run of 68b2d50 (`make test`,
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
-| Offset after trim | ±3.9 mV | -1.88 to +1.64 mV | extracted layout |
-| Offset after trim, stretch | ±2.5 mV | -1.88 to +1.64 mV | extracted layout |
-| Trim range, each side of code 16 | ≥ 24 mV | 27.35 mV | extracted layout |
-| Trim cover of the untrimmed offset | ≥ 0 mV | 26.17 mV | extracted layout |
+| Offset after trim | ±3.9 mV | -1.88 to +1.64 mV in 89 of 90 runs (pending) | extracted layout |
+| Offset after trim, stretch | ±2.5 mV | -1.88 to +1.64 mV in 89 of 90 runs | extracted layout |
+| Trim range, each side of code 16 | ≥ 24 mV | 27.35 mV in 89 of 90 runs (pending) | extracted layout |
+| Trim cover of the untrimmed offset | ≥ 0 mV | 26.17 mV in 89 of 90 runs (pending) | extracted layout |
 | Decision time, 0.5 mV overdrive | ≤ 6 ns | 5.652 ns | extracted layout |
 | Eight DC inputs after trim, tt | ≤ 1 LSB | 1 LSB | extracted comparator, other blocks schematic |
 | Eight DC inputs after trim | ≤ 1 LSB | 1 LSB | extracted comparator, other blocks schematic |
@@ -96,7 +96,7 @@ CPU-minutes for the whole of make test).
 
 | Bench | CPU a run | Runs in make test | Budget a run |
 |---|---|---|---|
-| trim | 247 to 370 s, mean 294 s | 90 | 60 s |
+| trim | 247 to 370 s, mean 294 s, over 89 runs; one stalled | 90 | 60 s |
 | adc | 1574 s at tt, 1703 s at ss_cold, 1514 s at ff_hot | 3 | 12 min |
 | model | 54.5 to 60.7 s at tt, 101.9 to 136.9 s at ss_cold and ff_hot | 30, and 30 more for the planted array fault | 30 s |
 | decision | 472 s at tt, 467 s at ss_cold, 474 s at ff_hot | 3, 3 in the comparator configuration and 3 for the planted tail fault | |
