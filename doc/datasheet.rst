@@ -135,7 +135,7 @@ need on-chip decoupling near the macro.
 =============================
 
 The table below gives each row of the specification with its limit, the
-figure of the clean-clone CI run of commit 68b2d50 (``make test``,
+figure of the clean-clone CI run of commit 9709144 (``make test``,
 2026-12-26), its margin and its source. Transistor rows simulate the
 comparator from the extraction of its drawn layout and every other analog
 block from its schematic, with the kit cells of the comparator benches from
@@ -147,7 +147,9 @@ and the conversion rows the nominal sample at each corner. A row that is not
 met is marked pending, with its best figure, and is listed in
 ``signoff/pending``. One of the 90 trim runs (ss_cold, 27 C, sample 1)
 stalled in the simulator and gave no figure, so the trim rows give the other
-89 and are listed as pending.
+89 and are listed as pending. The rows of bench adc (DC inputs, power, model against
+transistors), bench logic and bench flow still give the CI run of commit
+68b2d50, because the later run had not finished them when this was written.
 
 ================================== ================================= ========== ========================== ========= ============================================ ===================
 Parameter                          Condition                         Limit      Figure                     Margin    Source                                       Run
@@ -224,8 +226,10 @@ switches, the arrays, the drivers and the macro's outline are not drawn.
 9. Curves
 =========
 
-The figures below are drawn by ``make plots`` from the CI run named in
-section 6.
+The figures below are drawn by ``make plots``. The linearity curve comes
+from the CI run of commit 9709144; the offset curve still comes from the CI
+run of commit 68b2d50 on the first drawn comparator, because one trim run of
+the later CI run gave no figure and the plot script needs all 90.
 
 .. figure:: model_linearity.png
 
@@ -237,7 +241,7 @@ section 6.
    Comparator offset before trim (mean of the trip points at codes 15 and
    16) and after trim (27 C code held) at -40, 27 and 125 C, for ten
    samples at each corner, from the 90 runs of bench trim on the
-   extraction.
+   extraction of the first drawn comparator.
 
 .. figure:: comparator_layout.png
 

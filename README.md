@@ -63,9 +63,12 @@ the last good one in `build/convert/last` and leaves its own in
 
 Every row of the specification is given in section 6 of the datasheet with
 its limit, figure, margin, source and the run that made it. The summary below
-comes from the clean-clone CI run of 68b2d50 (`make test`,
+comes from the clean-clone CI run of 9709144 (`make test`,
 2026-12-26), whose whole table is written to
-`build/signoff/gyrtrimsar/spec/table.md`.
+`build/signoff/gyrtrimsar/spec/table.md`. The rows of bench adc (DC inputs,
+power, model against transistors), bench logic and bench flow still give the
+CI run of 68b2d50, because the later run had not finished them when this was
+written.
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
