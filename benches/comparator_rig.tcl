@@ -284,9 +284,9 @@ proc rig::cycle {vid_mv} {
 # 0.05 mV is 1.3 % of the 3.9 mV limit and near the 0.04 mV by which the
 # 100 ps step limit moves a trip point (see rig::open); 0.02 mV cost two
 # decisions more a trip point.
-# Every far plate is grounded while the comparator resets, so a decision
-# near the trip point moves with the ones before it by tens of uV at most
-# (rig::memory).
+# Every far plate is grounded while the comparator resets, and a decision
+# near the trip point moves with the ones before it by up to about 0.11 mV
+# on the compact extraction (rig::memory, CI run of commit 9709144).
 # The first decision after a trim or test change trips up to about 1 mV off
 # (code 16 to 0 at tt), and a decision after a jump of the input keeps about
 # 7 % of the jump (rsource and the array over 10 ns). So cycles at the middle
@@ -306,9 +306,7 @@ proc rig::trip {at_code at_test low high} {
 }
 
 # Trip point after four decisions of one sign less the trip point after four
-# of the other, in mV, at a code whose trip point is known. Every far plate
-# is grounded while the comparator resets, so what is left comes from the
-# latch and the input network.
+# of the other, in mV, at a code whose trip point is known.
 proc rig::memory {at_code trip_mv} {
     set_code $at_code 0
     foreach sign {1 -1} {

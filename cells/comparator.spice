@@ -21,7 +21,7 @@ xcbias2 pbias avdd  cap_cmim w=10u l=10u
 
 * clkb drives the eleven far-plate NAND gates; clkd, which drives the tail
 * switch and four reset devices, follows it through three more inverters, so
-* the plates are released before the tail turns on. clkd carries about 75 fF
+* the plates are released before the tail turns on. clkd carries about 35 fF
 * of wiring.
 xmck1n  clkb  clk   vss   vss  sg13_lv_nmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmck1p  clkb  clk   avdd  avdd sg13_lv_pmos w=4u   l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -40,7 +40,7 @@ xmts2p  testd testb avdd  avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.2
 * Far-plate gates. Each bit has one inverter and two NAND gates with clkb:
 * gp = NOT trim OR reset for the inp side, gn = trim OR reset for the inn
 * side, so every plate is held at vss while clk is high and the off ones are
-* released together when clkb rises. Each gate line carries 40 to 67 fF of
+* released together when clkb rises. Each gate line carries 31 to 48 fF of
 * wiring, so every NAND pulls down through 2.4 um devices; 0.6 um ones
 * released bits 0 to 3 late and made the centre step 1.6 times the mean.
 xmt0in  tb0   trim0 vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
