@@ -94,7 +94,8 @@ applied and CLK running at 50 MHz. With TEST high the inputs are shorted
 to VCM, sampling stops and every bottom plate stays at VCM, so the eight
 decisions of a frame are eight samples of the comparator's offset sign.
 TEST also switches in a half-step unit on one integrating node, so that the
-search ends on the code nearest the offset rather than on a step boundary.
+search ends on the code nearest the offset, or on its neighbour when the
+offset lies within 0.31 mV of halfway between them.
 The tester follows the sequence below. ``tester/tester.tcl`` is the same
 search in Tcl, and bench trim, bench adc and bench model run it.
 
@@ -117,19 +118,25 @@ never writes over an existing run file.
 
 One code moves the trip point by about 3.0 mV at tt, 2.25 mV at ss_cold and
 3.5 mV at ff_hot, at 27 C, and the range reaches at least 27.35 mV each side
-of code 16 at ss_cold and -40 C (bench trim, CI run). With TEST high the
-half-step unit moves the trip point by half a step and 0.03 to 0.31 mV more.
+of code 16 at ss_cold and -40 C (bench trim, CI run). The step follows
+AVDD, by -20.5 % and +19.1 % at 1.08 and 1.32 V against 1.2 V at tt, so the
+offset after trim grows when the supply moves from 1.2 V (design bench
+supply_step on the schematic, design notes, section 1.15). With TEST high
+the half-step unit moves the trip point by half a step and 0.03 to 0.31 mV
+more.
 
 5. Inputs and references
 ========================
 
 The converter was characterised with 1 kohm in series with each of VINP and
-VINN, and 20 ohm in series with VREF and VCM. Each input must settle to
-0.1 LSB into the 3.84 pF array plus the top-plate parasitic within the
-38 ns window, so a source of more than about 1 kohm needs a buffer. VREF and
-VCM are loaded by the bottom plates switching at each rising edge of clocks
-3 to 9 and must settle within 7.5 ns through their own impedance, so they
-need on-chip decoupling near the macro.
+VINN and 100 fF from each pin to ground. With no capacitance at the input
+pins, the DC input row fails near full scale at ff_hot. VREF and VCM were
+driven through 20 ohm, with 200 fF from each pin to ground. Each input must
+settle to 0.1 LSB into the 3.84 pF array plus the top-plate parasitic within
+the 38 ns window, so a source of more than about 1 kohm needs a buffer. VREF
+and VCM are loaded by the bottom plates switching at each rising edge of
+clocks 3 to 9 and must settle within 7.5 ns through their own impedance, so
+they need on-chip decoupling near the macro.
 
 6. Electrical characteristics
 =============================
@@ -147,31 +154,35 @@ and the conversion rows the nominal sample at each corner. A row that is not
 met is marked pending, with its best figure, and is listed in
 ``signoff/pending``. One of the 90 trim runs (ss_cold, 27 C, sample 1)
 stalled in the simulator and gave no figure, so the trim rows give the other
-89 and are listed as pending. The rows of bench adc (DC inputs, power, model against
-transistors), bench logic and bench flow still give the CI run of commit
-68b2d50, because the later run had not finished them when this was written.
+89 and are listed as pending. The rows of bench adc (DC inputs, model
+against transistors), bench logic and bench flow still give the CI run of
+commit 68b2d50, because the later run had not finished them when this was
+written. The power row gives no figure: 74.5 uW was measured in that run on
+the first drawn comparator, the compact comparator draws more, because its
+bias reference carries about three times the current, and its power has not
+been recorded.
 
-================================== ================================= ========== ========================== ========= ============================================ ===================
-Parameter                          Condition                         Limit      Figure                     Margin    Source                                       Run
-================================== ================================= ========== ========================== ========= ============================================ ===================
-Offset after trim                  27 C code held, -40 to 125 C      ±3.9 mV    -1.88 to +1.64 mV          2.02 mV   extracted layout                             trim, 90 runs
-Offset after trim, stretch         as above                          ±2.5 mV    -1.88 to +1.64 mV          0.62 mV   extracted layout                             trim, 90 runs
-Trim range, each side of code 16   every corner, temperature, sample ≥ 24 mV    27.35 mV                   3.35 mV   extracted layout                             trim, 90 runs
-Trim cover of the untrimmed offset as above                          ≥ 0 mV     26.17 mV                   26.17 mV  extracted layout                             trim, 90 runs
-Decision time, 0.5 mV overdrive    converter load, ss_cold worst     ≤ 6 ns     5.652 ns                   0.348 ns  extracted layout                             decision, 3 corners
-Eight DC inputs after trim, tt     nominal                           ≤ 1 LSB    1 LSB                      0 LSB     extracted comparator, other blocks schematic adc at tt
-Eight DC inputs after trim         every corner                      ≤ 1 LSB    1 LSB                      0 LSB     extracted comparator, other blocks schematic adc, 3 corners
-Power from AVDD, DVDD, VREF, VCM   tt, 27 C, 1.2 V, 5 MS/s           ≤ 150 uW   74.5 uW                    75.5 uW   extracted comparator, other blocks schematic adc at tt
-Model against transistors          eight DC inputs, every corner     ≤ 1 code   1 code                     0 code    model and transistors                        adc, 3 corners
-DNL, largest                       ramp of 16 steps a code           ≤ 0.5 LSB  0.130 LSB                  0.370 LSB model                                        model, 30 runs
-INL, largest, endpoint             as above                          ≤ 0.75 LSB 0.165 LSB                  0.585 LSB model                                        model, 30 runs
-SNDR near Nyquist, stretch         2.485 MHz, 0.95 V                 ≥ 48 dB    49.28 dB                   1.28 dB   model                                        model, 30 runs
-Logic bench failures               model, RTL and gates              0          0                                    model and logic                              logic
-Unknown outputs after reset        Icarus Verilog                    0          0                                    logic                                        logic
-Worst slack, slow Liberty          5 % derate                        ≥ 0 ns     0.0061 ns                  0.0061 ns routed logic                                 flow
-Worst slack, fast Liberty          5 % derate                        ≥ 0 ns     0.0212 ns                  0.0212 ns routed logic                                 flow
-Routing violations                 after detailed routing            0          0                                    routed logic                                 flow
-================================== ================================= ========== ========================== ========= ============================================ ===================
+================================== ================================================================ ========== ========================== ========= ============================================ ===================
+Parameter                          Condition                                                        Limit      Figure                     Margin    Source                                       Run
+================================== ================================================================ ========== ========================== ========= ============================================ ===================
+Offset after trim                  27 C code held, -40 to 125 C, each corner at its own supply      ±3.9 mV    -1.88 to +1.64 mV          2.02 mV   extracted layout                             trim, 90 runs
+Offset after trim, stretch         as above, met on the ten samples run and missed on other samples ±2.5 mV    -1.88 to +1.64 mV          0.62 mV   extracted layout                             trim, 90 runs
+Trim range, each side of code 16   every corner, temperature, sample                                ≥ 24 mV    27.35 mV                   3.35 mV   extracted layout                             trim, 90 runs
+Trim cover of the untrimmed offset as above                                                         ≥ 0 mV     26.17 mV                   26.17 mV  extracted layout                             trim, 90 runs
+Decision time, 0.5 mV overdrive    converter load, ss_cold worst, rising output of each side        ≤ 6 ns     5.652 ns                   0.348 ns  extracted layout                             decision, 3 corners
+Eight DC inputs after trim, tt     nominal                                                          ≤ 1 LSB    1 LSB                      0 LSB     extracted comparator, other blocks schematic adc at tt
+Eight DC inputs after trim         every corner                                                     ≤ 1 LSB    1 LSB                      0 LSB     extracted comparator, other blocks schematic adc, 3 corners
+Power from AVDD, DVDD, VREF, VCM   tt, 27 C, 1.2 V, 5 MS/s                                          ≤ 150 uW   not recorded                         extracted comparator, other blocks schematic adc at tt
+Model against transistors          eight DC inputs, every corner                                    ≤ 1 code   1 code                     0 code    model and transistors                        adc, 3 corners
+DNL, largest                       ramp of 16 steps a code                                          ≤ 0.5 LSB  0.130 LSB                  0.370 LSB model                                        model, 30 runs
+INL, largest, endpoint             as above                                                         ≤ 0.75 LSB 0.165 LSB                  0.585 LSB model                                        model, 30 runs
+SNDR near Nyquist, stretch         2.485 MHz, 0.95 V                                                ≥ 48 dB    49.28 dB                   1.28 dB   model                                        model, 30 runs
+Logic bench failures               model, RTL and gates                                             0          0                                    model and logic                              logic
+Unknown outputs after reset        Icarus Verilog                                                   0          0                                    logic                                        logic
+Worst slack, slow Liberty          5 % derate                                                       ≥ 0 ns     0.0061 ns                  0.0061 ns routed logic                                 flow
+Worst slack, fast Liberty          5 % derate                                                       ≥ 0 ns     0.0212 ns                  0.0212 ns routed logic                                 flow
+Routing violations                 after detailed routing                                           0          0                                    routed logic                                 flow
+================================== ================================================================ ========== ========================== ========= ============================================ ===================
 
 The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs resistors
 and capacitors) and ff_hot (ff, 1.32 V, 125 C, bcs resistors and

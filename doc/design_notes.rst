@@ -407,9 +407,9 @@ ff_hot       0.917 - 0.919 1.137 - 1.140 0.777         1.326
 The step at 27 C is 3.0 mV at tt (1.2 V), 2.25 mV at ss_cold (1.08 V) and
 3.52 mV at ff_hot (1.32 V); the supply term of section 1.15 is the rest of
 the spread between them. Offset after trim stays within -1.88 to +1.64 mV
-over the 90 runs, inside the 2.5 mV stretch, because the untrimmed offset
-of these samples lies within -1.60 to +4.21 mV and the centre step is 0.73
-to 0.88 times the mean.
+over the 89 runs that finished, each corner at its own supply, inside the
+2.5 mV stretch, because the untrimmed offset of these samples lies within
+-1.60 to +4.21 mV and the centre step is 0.73 to 0.88 times the mean.
 
 2. Logic
 ========

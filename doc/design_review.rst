@@ -101,7 +101,8 @@ which was run again at commit 4a0a941 on the compact drawing.
        toggles.
      - Minor
      - At most 28 storage cells, logic budget of 80 uW.
-     - Row power at tt (bench adc, CI run: 74.5 uW).
+     - Row power at tt (bench adc; 74.5 uW in the CI run of commit 68b2d50
+       on the first drawn comparator, not recorded on the compact one).
    * - R10
      - DONE defined as a change of CODE would never rise for repeated DC
        inputs.

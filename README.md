@@ -66,20 +66,23 @@ its limit, figure, margin, source and the run that made it. The summary below
 comes from the clean-clone CI run of 9709144 (`make test`,
 2026-12-26), whose whole table is written to
 `build/signoff/gyrtrimsar/spec/table.md`. The rows of bench adc (DC inputs,
-power, model against transistors), bench logic and bench flow still give the
-CI run of 68b2d50, because the later run had not finished them when this was
-written.
+model against transistors), bench logic and bench flow still give the CI run
+of 68b2d50, because the later run had not finished them when this was
+written. The power row gives no figure: 74.5 uW was measured in that run on
+the first drawn comparator, the compact comparator draws more, because its
+bias reference carries about three times the current, and its power has not
+been recorded.
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
-| Offset after trim | ±3.9 mV | -1.88 to +1.64 mV in 89 of 90 runs (pending) | extracted layout |
-| Offset after trim, stretch | ±2.5 mV | -1.88 to +1.64 mV in 89 of 90 runs | extracted layout |
+| Offset after trim, 27 C code held, -40 to 125 C, each corner at its own supply | ±3.9 mV | -1.88 to +1.64 mV in 89 of 90 runs (pending) | extracted layout |
+| Offset after trim, stretch, as above, met on the ten samples run and missed on other samples | ±2.5 mV | -1.88 to +1.64 mV in 89 of 90 runs | extracted layout |
 | Trim range, each side of code 16 | ≥ 24 mV | 27.35 mV in 89 of 90 runs (pending) | extracted layout |
 | Trim cover of the untrimmed offset | ≥ 0 mV | 26.17 mV in 89 of 90 runs (pending) | extracted layout |
-| Decision time, 0.5 mV overdrive | ≤ 6 ns | 5.652 ns | extracted layout |
+| Decision time, 0.5 mV overdrive, converter load, rising output of each side | ≤ 6 ns | 5.652 ns | extracted layout |
 | Eight DC inputs after trim, tt | ≤ 1 LSB | 1 LSB | extracted comparator, other blocks schematic |
 | Eight DC inputs after trim | ≤ 1 LSB | 1 LSB | extracted comparator, other blocks schematic |
-| Power from AVDD, DVDD, VREF, VCM | ≤ 150 uW | 74.5 uW | extracted comparator, other blocks schematic |
+| Power from AVDD, DVDD, VREF, VCM | ≤ 150 uW | not recorded | extracted comparator, other blocks schematic |
 | Model against transistors | ≤ 1 code | 1 code | model and transistors |
 | DNL, largest | ≤ 0.5 LSB | 0.130 LSB | model |
 | INL, largest, endpoint | ≤ 0.75 LSB | 0.165 LSB | model |
