@@ -101,8 +101,8 @@ which was run again at commit 4a0a941 on the compact drawing.
        toggles.
      - Minor
      - At most 28 storage cells, logic budget of 80 uW.
-     - Row power at tt (bench adc; 74.5 uW in the CI run of commit 68b2d50
-       on the first drawn comparator, not recorded on the compact one).
+     - Row power at tt (bench adc; 105.3 uW in the CI run of commit
+       af04839, 74.5 uW on the first drawn comparator in that of 68b2d50).
    * - R10
      - DONE defined as a change of CODE would never rise for repeated DC
        inputs.
@@ -376,8 +376,9 @@ section 1.
        300 ps each stalled one run, and KLU failed bench adc's operating
        point (design notes, section 3.11). The extraction made each run
        slower, and the budget is not met.
-     - The CPU total printed at the end of make test (CI run:
-       487.4 CPU-minutes and 85.0 minutes on 8 cores). Listed as trim_run_time, adc_run_time,
+     - The CPU total printed at the end of make test (CI run of commit
+       af04839: 1121.7 CPU-minutes and 186.6 minutes on 8 cores; 487.4 and
+       85.0 in that of 68b2d50). Listed as trim_run_time, adc_run_time,
        model_run_time and cpu_budget.
    * - F11
      - The com well and the boosted well carry no capacitance.

@@ -53,7 +53,7 @@ Two commands cover normal use. Both need the tools of section 4.
 | Command | What it does | Cost |
 |---|---|---|
 | `make convert` | Draws the comparator, runs the tester's trim search and converts the eight DC inputs at tt, then prints each code beside its ideal, the model's largest difference from the transistors and one verdict line | about 30 minutes of one core |
-| `make test` | Everything that CI runs, ending with `signoff run` on both configurations and the CPU total | 487.4 CPU-minutes and 85.0 minutes on 8 cores |
+| `make test` | Everything that CI runs, ending with `signoff run` on both configurations and the CPU total | 1121.7 CPU-minutes and 186.6 minutes on 8 cores (CI run of af04839) |
 
 `make convert` prints its progress once a minute. A run that fails keeps
 the last good one in `build/convert/last` and leaves its own in
@@ -62,16 +62,16 @@ the last good one in `build/convert/last` and leaves its own in
 ## 3. Results
 
 Every row of the specification is given in section 6 of the datasheet with
-its limit, figure, margin, source and the run that made it. The summary below
-comes from the clean-clone CI run of 9709144 (`make test`,
+its limit, figure, margin, source and the run that made it. The summary
+below comes from the clean-clone CI run of 9709144 (`make test`,
 2026-12-26), whose whole table is written to
 `build/signoff/gyrtrimsar/spec/table.md`. The rows of bench adc (DC inputs,
-model against transistors), bench logic and bench flow still give the CI run
-of 68b2d50, because the later run had not finished them when this was
-written. The power row gives no figure: 74.5 uW was measured in that run on
-the first drawn comparator, the compact comparator draws more, because its
-bias reference carries about three times the current, and its power has not
-been recorded.
+power, model against transistors), bench logic and bench flow give the
+clean-clone CI run of af04839 (2026-12-27), whose trim, decision and model
+rows gave the same figures as the run of 9709144 and whose make test failed
+on its run time (`signoff/pending`, cpu_budget). The first drawn comparator
+drew 74.5 uW (CI run of 68b2d50); the compact comparator draws more, because
+its bias reference carries about three times the current.
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
@@ -82,7 +82,7 @@ been recorded.
 | Decision time, 0.5 mV overdrive, converter load, rising output of each side | ≤ 6 ns | 5.652 ns | extracted layout |
 | Eight DC inputs after trim, tt | ≤ 1 LSB | 1 LSB | extracted comparator, other blocks schematic |
 | Eight DC inputs after trim | ≤ 1 LSB | 1 LSB | extracted comparator, other blocks schematic |
-| Power from AVDD, DVDD, VREF, VCM | ≤ 150 uW | not recorded | extracted comparator, other blocks schematic |
+| Power from AVDD, DVDD, VREF, VCM | ≤ 150 uW | 105.3 uW | extracted comparator, other blocks schematic |
 | Model against transistors | ≤ 1 code | 1 code | model and transistors |
 | DNL, largest | ≤ 0.5 LSB | 0.130 LSB | model |
 | INL, largest, endpoint | ≤ 0.75 LSB | 0.165 LSB | model |
