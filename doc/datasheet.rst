@@ -121,9 +121,10 @@ One code moves the trip point by about 3.0 mV at tt, 2.25 mV at ss_cold and
 of code 16 at ss_cold and -40 C (bench trim, CI run). The step follows
 AVDD, by -20.5 % and +19.1 % at 1.08 and 1.32 V against 1.2 V at tt, so the
 offset after trim grows when the supply moves from 1.2 V (design bench
-supply_step on the schematic, design notes, section 1.15). With TEST high
-the half-step unit moves the trip point by half a step and 0.03 to 0.31 mV
-more.
+supply_step on the schematic with lumped loads, 1.4 um units and an 11.6 uA
+reference, design notes, section 1.15; not run on the drawn 1.7 um units
+and 17 uA reference). With TEST high the half-step unit moves the trip
+point by half a step and 0.03 to 0.31 mV more.
 
 5. Inputs and references
 ========================
