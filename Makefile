@@ -139,11 +139,16 @@ pending:
 
 # Both configurations run at once, because the comparator's single-threaded
 # DRC would otherwise leave cores idle. Each log is printed whole at the end.
+# signoff splits its jobs evenly over the three planted faults of
+# gyrtrimsar, which run after every row, so one job more for every eight
+# cores gives each fault three jobs on 8 cores in place of two.
+SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) + $$(nproc) / 8 )))
+
 signoff: logic layout model build/generated/cdac.spice pending
 	@mkdir -p build/logs; status=0; pids=""; \
 	for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		$(SIGNOFF) run $$config > build/logs/signoff_$$name.log 2>&1 & pids="$$pids $$!"; \
+		$(SIGNOFF) run $$config -j $(SIGNOFF_JOBS) > build/logs/signoff_$$name.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do \

@@ -54,25 +54,20 @@ proc rig::open {} {
     puts $channel ".include [need SIGNOFF_HEADER]"
     puts $channel ".include [need SIGNOFF_NETLIST]"
     puts $channel ".include [file join $::root benches comparator_fixture.sp]"
-    # Step limit and solver, bench trim (trip points in mV, CPU of one run
-    # alone on this machine):
-    #   tt 27 C sample 1: 25 ps gave offset -0.056, span 24.258, half step
-    #   -0.850 in 410 s; 100 ps -0.091, 24.283, -0.855 in 158 s; 300 ps
-    #   -0.151, 24.294, -0.840 in 129 s; 1 ns -0.145, 24.275, -0.855 in
-    #   162 s.
-    #   ff_hot: 1 ns (with KLU) stalled at -40 C sample 3 in the half-step
-    #   search for over 15 minutes of CPU, its time steps collapsed and
-    #   ngspice grew to 1.4 GB. 300 ps passed that run but stalled at 27 C
-    #   sample 7, again near the end of the half-step searches; the other
-    #   29 runs of the corner took 125 to 161 s (signoff sim, three at once).
-    #   KLU gave the trip points of the default solver to 0.1 uV for 7 %
-    #   less CPU, but in bench adc it stopped at ss_cold with 'timestep too
-    #   small' at vref during the conversions, so it is not used.
-    # 100 ps reads trip points within 0.04 mV of 25 ps and has run every
-    # corner, temperature and sample of bench trim. reltol 1e-3 was tried
-    # before and stopped with 'timestep too small' at ff_hot (floating far
-    # plates of the off trim units), so the tolerance stays at 1e-4.
-    puts $channel ".options method=gear reltol=1e-4 rshunt=1e12"
+    # Step limit
+    # 100 ps reads trip points within 0.04 mV of 25 ps. 300 ps and 1 ns
+    # saved 13 to 23 % of the CPU but stalled runs at ff_hot in the
+    # half-step searches, with collapsed time steps (design notes, section
+    # 3.11). reltol 1e-3 stopped with 'timestep too small' at ff_hot
+    # (floating far plates of the off trim units).
+    # Method and solver
+    # Gear stalled one run (ss_cold, 27 C, sample 1) in the half-step
+    # search at code 15 with either solver. Trapezoidal integration ran it
+    # through, with trip points within 0.06 mV of gear's. With KLU it took
+    # 16 % less CPU than gear with KLU in bench trim, and 24 % less than
+    # gear with the default solver on a deck of 16 cycles (design notes,
+    # section 3.16). KLU alone gives gear's trip points to every digit.
+    puts $channel ".options method=trap reltol=1e-4 rshunt=1e12 klu"
     puts $channel ".end"
     ::close $channel
     set session [session::open $deck [file join $folder comparator_session.log]]
@@ -279,6 +274,26 @@ proc rig::cycle {vid_mv} {
     return [outputs]
 }
 
+# Unread cycles at a new source level
+# A decision after a jump of the input keeps about 7 % of the jump (rsource
+# and the array over 10 ns). A jump that one cycle would leave more than
+# 10 uV of is first taken through 20 ohm in place of rsource, which settles
+# the plates within the reset phase, and one cycle at rsource follows.
+# Runs at rsource alone took four to five cycles for the 45 to 90 mV jumps
+# to codes 0, 31 and 15.
+proc rig::settle {vid_mv} {
+    variable session
+    variable drive_mv
+    if {abs($vid_mv - $drive_mv) * 0.07 > 0.01} {
+        session::send $session "alter rinp 20"
+        session::send $session "alter rinn 20"
+        cycle $vid_mv
+        session::send $session "alter rinp [need SIGNOFF_RSOURCE]"
+        session::send $session "alter rinn [need SIGNOFF_RSOURCE]"
+    }
+    cycle $vid_mv
+}
+
 # Trip point in mV of source differential at a code, TEST as given, searched
 # in the running transient to 0.05 mV and confirmed 1 mV either side.
 # 0.05 mV is 1.3 % of the 3.9 mV limit and near the 0.04 mV by which the
@@ -288,32 +303,25 @@ proc rig::cycle {vid_mv} {
 # near the trip point moves with the ones before it by up to about 0.11 mV
 # on the compact extraction (rig::memory, CI run of commit 9709144).
 # The first decision after a trim or test change trips up to about 1 mV off
-# (code 16 to 0 at tt), and a decision after a jump of the input keeps about
-# 7 % of the jump (rsource and the array over 10 ns). So cycles at the middle
-# of the bracket are run and not read until what is left of the jump is
-# under 10 uV, at least one.
+# (code 16 to 0 at tt), so at least one cycle at the middle of the bracket is
+# run and not read first (rig::settle).
 proc rig::trip {at_code at_test low high} {
-    variable drive_mv
     set_code $at_code $at_test
-    set middle [expr {0.5 * ($low + $high)}]
-    set left [expr {abs($middle - $drive_mv)}]
-    cycle $middle
-    while {$left * 0.07 > 0.01} {
-        set left [expr {$left * 0.07}]
-        cycle $middle
-    }
+    settle [expr {0.5 * ($low + $high)}]
     return [measure::trip_search rig::cycle $low $high 0.05 1.0]
 }
 
 # Trip point after four decisions of one sign less the trip point after four
-# of the other, in mV, at a code whose trip point is known.
+# of the other, in mV, at a code whose trip point is known. Over the 90 runs
+# of CI the figure stayed within 0.12 mV, so each search brackets 0.5 mV
+# either side of the known trip point.
 proc rig::memory {at_code trip_mv} {
     set_code $at_code 0
     foreach sign {1 -1} {
         for {set run 0} {$run < 4} {incr run} {
             cycle [expr {$trip_mv + 5.0 * $sign}]
         }
-        lappend trips [measure::trip_search rig::cycle [expr {$trip_mv - 1.0}] [expr {$trip_mv + 1.0}] 0.05 1.0]
+        lappend trips [measure::trip_search rig::cycle [expr {$trip_mv - 0.5}] [expr {$trip_mv + 0.5}] 0.05 1.0]
     }
     return [expr {[lindex $trips 0] - [lindex $trips 1]}]
 }

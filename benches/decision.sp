@@ -80,7 +80,7 @@ cwon    outn   0      4f
 
 * The two capacitors of a trim unit meet at a node with no DC path, so every
 * node gets 1 Tohm to ground to keep the operating point solvable.
-.option method=gear reltol=1e-4 rshunt=1e12
+.option method=trap reltol=1e-4 rshunt=1e12 klu
 
 * ==============================================================================
 * Search and measurement

@@ -225,13 +225,7 @@ proc blocks::trip {code low high resolution} {
     variable previous
     rig::set_code $code 0
     set previous -1
-    set middle [expr {0.5 * ($low + $high)}]
-    set left [expr {abs($middle - $rig::drive_mv)}]
-    rig::cycle $middle
-    while {$left * 0.07 > 0.01} {
-        set left [expr {$left * 0.07}]
-        rig::cycle $middle
-    }
+    rig::settle [expr {0.5 * ($low + $high)}]
     set start [llength $timings]
     set trip [measure::trip_search blocks::timed_cycle $low $high $resolution 1.0]
 

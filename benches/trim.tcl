@@ -44,11 +44,13 @@ set step [expr {($before - [dict get $trips 0]) / 16.0}]
 # Half step
 # With TEST high the pins see the source times the transfer measured at the
 # run's temperature and supply, so the trip point there is scaled back to the
-# pins before it is compared.
+# pins before it is compared. The trip point with TEST high came 0.04 to
+# 0.31 mV of source above its expected place over the 89 runs of the CI run
+# of commit af04839, so the search brackets 0.8 mV either side of it.
 set half_steps {}
 foreach at {16 15} {
     set expected [expr {([dict get $trips $at] - 0.5 * $step) / $run_transfer}]
-    set source_trip [rig::trip $at 1 [expr {$expected - 2.5}] [expr {$expected + 2.5}]]
+    set source_trip [rig::trip $at 1 [expr {$expected - 0.8}] [expr {$expected + 0.8}]]
     set shift [expr {$source_trip * $run_transfer - [dict get $trips $at]}]
     lappend half_steps $shift
     puts [format "* code %2d: TEST high moves the trip point by %+.4f mV" $at $shift]

@@ -698,9 +698,41 @@ with TEST high: ngspice's time steps collapsed, and signoff stopped the
 bench at its 20-minute limit, so the trim rows had no figure for that run.
 A ``signoff sim`` of samples 1 and 2 at that corner and temperature stalled
 at the same place in sample 1 and finished sample 2 in 275.5 s. The other 89
-runs met every trim row. The stall is listed in ``signoff/pending`` under
-the three trim rows; mending it means a change of the rig's tolerance or
-step limit and the whole trim run again.
+runs met every trim row. The stall is mended by the rig's change of
+integration method (section 3.16).
+
+3.16 Trim rig on trapezoidal integration
+----------------------------------------
+
+make test took 186.6 minutes in the CI run of commit af04839, beyond CI's
+120, and bench trim took about 700 of its 1122 CPU-minutes. A deck of 16
+rig cycles on that run's netlist at tt took 17,552 iterations and 59.8 s
+with Gear integration and the default solver, and 13,913 iterations and
+45.5 s with trapezoidal integration and KLU, run side by side. KLU alone
+gave Gear's node voltages to every digit for 13 % less time. ``signoff
+sim`` of bench trim at ss_cold and 27 C, samples 1 and 2, with Gear and
+KLU gave the CI run's figures to every printed digit and stalled again in
+sample 1 (section 3.15). Trapezoidal integration with KLU ran both samples
+in 295 s of CPU each, against 351 s for Gear with KLU beside the same load.
+The rig now runs trapezoidal integration with KLU at the same 100 ps step
+limit and reltol. Bench decision uses the same method and solver, and gave
+5.663 ns at ss_cold against 5.652 ns in 534 s of CPU against 746 s.
+
+Two changes to the searches cut the decisions of a trim run. A source jump
+of 45 to 90 mV before the searches at codes 0, 31 and 15 took four to five
+unread cycles through rsource to settle below 10 uV, and is now settled by
+one cycle through 20 ohm and one through rsource (``rig::settle``). The
+half-step searches bracket 0.8 mV either side of the expected trip point in
+place of 2.5 mV, because the CI run's trip points with TEST high lay 0.04
+to 0.31 mV from it, and the decision-memory searches bracket 0.5 mV in
+place of 1 mV.
+
+``signoff sim`` of bench trim with both changes, samples 1 and 2 at -40, 27
+and 125 C at each corner (18 runs, six to nine beside each other on 8
+cores), made 133 to 135 decisions a run against 146 to 148 and took 212 to
+290 s of CPU. Every trim code was the CI run's, offsets after trim moved by
+at most 0.055 mV, spans and covers by at most 0.15 mV, and the stalled run
+gave its figures.
 
 4. Layout
 =========
