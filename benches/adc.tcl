@@ -9,6 +9,7 @@ source [file join $root tester measure.tcl]
 
 namespace eval adc {
     variable session ""
+    variable deck ""
     variable dvdd 1.2
     variable period 20e-9
     variable frame 200e-9
@@ -41,6 +42,10 @@ namespace eval adc {
             error "adc: input position '$position' is not a number of LSB inside 0 to 256"
         }
     }
+
+    # Inputs converted in the search's session; the rest go to a second
+    # session that runs beside it
+    variable split [expr {([llength $positions] + 1) / 2}]
 }
 
 proc adc::need {name} {
@@ -52,6 +57,7 @@ proc adc::need {name} {
 
 proc adc::open {} {
     variable session
+    variable deck
     set folder [need SIGNOFF_DIR]
     set deck [file join $folder adc_session.sp]
     set channel [::open $deck w]
@@ -81,15 +87,31 @@ proc adc::open {} {
     # conversions (643 ns), where the default solver ran through (codes 0
     # 254 36 219 91 164 127 128, 57.08 uW, 1872 s), so the default solver
     # stays.
-    puts $channel ".options method=gear reltol=1e-4 rshunt=1e12"
+    # Integration method, default solver and 1 ns limit:
+    #   profile deck of the converter in batch, tt, 430 ns from power-up:
+    #   gear 22682 iterations, 4210 time points accepted and 1645 rejected,
+    #   513 s of analysis; trap 16218 iterations, 2994 and 1056, 324 s
+    #   trap, bench adc at tt with the conversions in two sessions: the
+    #   codes of the last CI run with gear (1 255 36 219 91 164 127 128),
+    #   105.820 uW against 105.307 uW, 2064 s against 3102 s, 23 minutes
+    #   of wall time
+    #   the same at ss_cold, where it ran through: the codes of gear (1 254
+    #   36 219 91 164 127 128), 80.342 uW against 80.033 uW, 2471 s against
+    #   3346 s, 26 minutes
+    puts $channel ".options method=trap reltol=1e-4 rshunt=1e12"
     puts $channel ".end"
     close $channel
-    set session [session::open $deck [file join $folder adc_session.log]]
+    set session [start [file join $folder adc_session.log]]
+}
 
-    # Figures only
-    # The supply currents are saved from the start, because at tt the
-    # conversions continue the search's transient.
-    session::send $session "save v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(done) i(vavdd) i(vdvdd) i(vvref) i(vvcm)"
+# A session on the deck, with the figures' vectors saved
+# The supply currents are saved from the start, because at tt the
+# conversions continue the search's transient.
+proc adc::start {log} {
+    variable deck
+    set handle [session::open $deck $log]
+    session::send $handle "save v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(done) i(vavdd) i(vdvdd) i(vvref) i(vvcm)"
+    return $handle
 }
 
 # Supplies, references and control pins as constants, between transients
@@ -182,13 +204,13 @@ proc adc::code_now {} {
 }
 
 # End of the search's transient: the search, then at tt the first frame
-# after it and the eight frames of the conversions
+# after it and the frames of this session's conversions
 proc adc::stop_time {} {
     variable limit_clocks
     variable period
     variable frame
-    variable positions
-    return [expr {$limit_clocks * $period + ([llength $positions] + 1) * $frame + 40e-9}]
+    variable split
+    return [expr {$limit_clocks * $period + ($split + 1) * $frame + 40e-9}]
 }
 
 # Run clock by clock until DONE is high in the middle of a clock.
@@ -246,8 +268,129 @@ proc adc::device {command args} {
     return ""
 }
 
-# CPU seconds of this bench and of the ngspice session, read after the
-# session has been closed and waited for
+# ==============================================================================
+# Conversions
+# ==============================================================================
+
+# Power-up from zero at the run's temperature and supplies, with the code
+# found on the trim pins and TEST low. The pin procedures act on
+# adc::session, so it names the given session until the power-up is set.
+proc adc::restart {handle temperature avdd dvdd_level} {
+    variable session
+    variable level
+    variable test
+    variable dvdd
+    set kept $session
+    set session $handle
+    hold_pins
+    set test 0
+    set dvdd $dvdd_level
+    session::send $session "option temp=$temperature"
+    foreach {source value} [list vavdd $avdd vdvdd $dvdd_level vbench $dvdd_level vstart $dvdd_level] {
+        set level($source) $value
+    }
+    levels
+    session::send $session "alter vclk pulse = \[ 0 $dvdd_level 10n 100p 100p 9.9n 20n \]"
+    power_up
+    set session $kept
+}
+
+# Input sources of one session
+# The first input holds from first_to, after the points given, and every
+# later one changes 2 ns before the frame that samples it.
+proc adc::inputs {handle positions start pointsp pointsn first_to} {
+    variable frame
+    variable lsb
+    set vcm [need SIGNOFF_VCM]
+    set index 0
+    foreach position $positions {
+        set vid [expr {-1.0 + $position * $lsb}]
+        set vp [expr {$vcm + 0.5 * $vid}]
+        set vn [expr {$vcm - 0.5 * $vid}]
+        if {$index == 0} {
+            lappend pointsp [format %.5e $first_to] $vp
+            lappend pointsn [format %.5e $first_to] $vn
+        } else {
+            set change [expr {$start + $index * $frame - 2e-9}]
+            lappend pointsp [format %.5e $change] $previous_p [format %.5e [expr {$change + 0.2e-9}]] $vp
+            lappend pointsn [format %.5e $change] $previous_n [format %.5e [expr {$change + 0.2e-9}]] $vn
+        }
+        set previous_p $vp
+        set previous_n $vn
+        incr index
+    }
+    session::send $handle "alter @vinp\[pwl\] = \[ $pointsp \]"
+    session::send $handle "alter @vinn\[pwl\] = \[ $pointsn \]"
+}
+
+# Codes, DONE pulses and supply charges of count frames from start
+proc adc::frames {handle name start count} {
+    variable frame
+    variable dvdd
+    set codes {}
+    set dones 0
+    for {set index 1} {$index <= $count} {incr index} {
+        set at [expr {$start + $index * $frame + 10e-9}]
+        set levels {}
+        for {set bit 7} {$bit >= 0} {incr bit -1} {
+            lappend levels [session::measure $handle "c${index}b$bit" "find v(code$bit) at=[format %.5e $at]"]
+        }
+        lappend codes [measure::code_of $levels [expr {0.5 * $dvdd}]]
+        if {[session::measure $handle "d$index" "find v(done) at=[format %.5e $at]"] > 0.5 * $dvdd} {
+            incr dones
+        }
+    }
+
+    # DONE pulses over the window, each frame's own and no other
+    # The count runs from 10 ns before the window, since the first frame's
+    # DONE rises on the edge that closes it.
+    set window_to [expr {$start + $count * $frame}]
+    set half [format %.4f [expr {0.5 * $dvdd}]]
+    set edges_from [format %.5e [expr {$start + 10e-9}]]
+    set edges_to [format %.5e [expr {$window_to + 20e-9}]]
+    set rises 0
+    for {set edge 1} {$edge <= $count + 1} {incr edge} {
+        if {[catch {session::measure $handle "done_rise$edge" "when v(done)=$half rise=$edge from=$edges_from to=$edges_to"}]} {
+            break
+        }
+        set rises $edge
+    }
+    if {$dones != $count || $rises != $count} {
+        error "adc: in the $name session DONE was high after $dones of $count frames and rose $rises times"
+    }
+
+    # Supply charges
+    # ngspice gives a source's current flowing into its + node, so a drawn
+    # charge is the negative integral.
+    set charges [dict create]
+    foreach source {vavdd vdvdd vvref vvcm} {
+        set charge [session::measure $handle q_$source "integ i($source) from=[format %.5e $start] to=[format %.5e $window_to]"]
+        dict set charges $source [expr {-$charge}]
+    }
+
+    # Time points, for the record
+    set statistics {}
+    foreach line [session::send $handle "rusage tranpoints accept rejected traniter"] {
+        if {[regexp {^\s*(.+?)\s*=\s*(\S+)\s*$} $line -> label value]} {
+            lappend statistics "$label $value"
+        }
+    }
+    return [dict create codes $codes rises $rises charges $charges statistics $statistics]
+}
+
+# Power of one set of supply charges over seconds
+# AVDD, DVDD and VREF must draw.
+proc adc::power {charges seconds} {
+    set pins {}
+    foreach {source volts draws} [list vavdd [need SIGNOFF_VDD] 1 vdvdd [need SIGNOFF_DVDD] 1 \
+        vvref [need SIGNOFF_VREF] 1 vvcm [need SIGNOFF_VCM] 0] {
+        lappend pins [list $volts [dict get $charges $source] $draws]
+    }
+    return [measure::power_uw $pins $seconds]
+}
+
+# CPU seconds of this bench, its ngspice sessions and the model runs, read
+# after every one has been closed and waited for
 proc adc::cpu_seconds {} {
     set channel [::open /proc/self/stat]
     set fields [split [lindex [split [read $channel] ")"] end]]
@@ -259,7 +402,59 @@ proc adc::cpu_seconds {} {
     return [expr {$ticks / 100.0}]
 }
 
+# Line of a child's log that tells why it stopped
+proc adc::failure {log} {
+    if {![file readable $log]} {
+        return "no log at $log"
+    }
+    set channel [::open $log]
+    set text [read $channel]
+    close $channel
+    if {[regexp -line {^(.+)\n\s+while executing} $text -> line]} {
+        return $line
+    }
+    set lines [split [string trim $text] "\n"]
+    return [expr {[llength $lines] ? [lindex $lines end] : "an empty log"}]
+}
+
 set folder [adc::need SIGNOFF_DIR]
+set model_folder [file join $folder model]
+set model_results [file join $model_folder model_results.txt]
+
+# ==============================================================================
+# Model runs, in a child process (tclsh benches/adc.tcl model)
+# ==============================================================================
+
+# The model takes this corner's and sample's parameters from block runs of
+# its own, as bench model does, and makes its own trim search at 27 C and
+# 1.2 V before converting the inputs. None of it needs the sessions, so it
+# runs beside them in a folder of its own. rig::open writes its deck into
+# SIGNOFF_DIR, so the child points it at that folder.
+if {[lindex $argv 0] eq "model"} {
+    set env(SIGNOFF_DIR) $model_folder
+    source [file join $::root benches model_blocks.tcl]
+    set sample [expr {$env(SIGNOFF_SEED) eq "" ? 1 : $env(SIGNOFF_SEED)}]
+    set model_seed [expr {1000 * $sample + 6}]
+    set model_params [dict get [blocks::model_params $model_folder 0 $model_seed] params]
+    set model_inputs {}
+    foreach position $adc::positions {
+        lappend model_inputs [expr {-1.0 + $position * $adc::lsb}]
+    }
+    set model_run [model::dc_codes $model_params $model_inputs [adc::need SIGNOFF_VCM] $model_folder "" verilator $model_seed]
+    set channel [open $model_results w]
+    foreach key {trim_code codes late} {
+        puts $channel [list $key [dict get $model_run $key]]
+    }
+    close $channel
+    exit 0
+}
+
+# The bench waits for the child at the end, so that its CPU counts in cpu_s
+file mkdir $model_folder
+file delete $model_results
+set model_log [file join $model_folder model.log]
+set model_child [open |[list [info nameofexecutable] [file join $::root benches adc.tcl] model > $model_log 2>@1] w]
+
 adc::open
 
 # ==============================================================================
@@ -280,14 +475,22 @@ set adc::code [tester::read_run $runfile]
 # No transient of this bench starts from an operating point, because one
 # of the bistable logic and latches failed with a mismatch sample ('Transient
 # op failed, timestep too small', after gmin and source stepping). Each
-# powers up from zero with uic instead. At tt the run's temperature and
-# supplies are the search's, so the conversions continue the search's
-# transient: the tester has already brought TEST low with the code held,
-# the frame in which TEST fell is thrown away and the next eight convert.
-# option temp acts from the next analysis on, so at any other corner the
-# conversions are a second power-up at the run's temperature and supplies,
-# with the code on the trim pins and the sample's mismatch kept within the
-# session.
+# powers up from zero with uic instead.
+# The inputs are split between two sessions that run at the same time. The
+# first half is converted in the search's session. At tt the run's
+# temperature and supplies are the search's, so there the conversions
+# continue the search's transient: the tester has already brought TEST low
+# with the code held, the frame in which TEST fell is thrown away and the
+# next ones convert. option temp acts from the next analysis on, so at any
+# other corner the conversions are a second power-up at the run's
+# temperature and supplies, with the code on the trim pins and the sample's
+# mismatch kept within the session.
+# The second half is converted in a second session on the same deck, which
+# powers up in the same way and throws away its first frame. Both processes
+# draw the same mismatch sample from the deck's seed. With the kit's
+# mismatch models, a 40 ns power-up in two processes at once gave all 6857
+# vectors the same values to the ten printed digits at each of 190 time
+# points, while another seed moved 3158 of them at 40 ns, by up to 53 mV.
 # Every input after the first changes 2 ns before the frame that samples
 # it. Each code is read while DONE is high after its frame.
 # At reltol=1e-3 with the 1 ns step limit, the floating top plates lose
@@ -298,135 +501,101 @@ set vdd [adc::need SIGNOFF_VDD]
 set dvdd [adc::need SIGNOFF_DVDD]
 set vcm [adc::need SIGNOFF_VCM]
 set continued [expr {$temperature == 27 && $vdd == 1.2 && $dvdd == 1.2}]
+set first_positions [lrange $adc::positions 0 [expr {$adc::split - 1}]]
+set second_positions [lrange $adc::positions $adc::split end]
+set first_session $adc::session
+set power_up_start [lindex $adc::done_times 0]
 
+# First session
 if {$continued} {
-    set start_1 [expr {[lindex $adc::done_times end] + $adc::frame}]
+    set first_start [expr {[lindex $adc::done_times end] + $adc::frame}]
     set first_at [expr {$adc::now + 0.1e-9}]
     set up [format %.4e $adc::ramp]
     set pointsp [list 0 0 $up [expr {$vcm + 0.5}] [format %.5e $first_at] [expr {$vcm + 0.5}]]
     set pointsn [list 0 0 $up [expr {$vcm - 0.5}] [format %.5e $first_at] [expr {$vcm - 0.5}]]
-    set first_to [expr {$first_at + 0.2e-9}]
+    adc::inputs $first_session $first_positions $first_start $pointsp $pointsn [expr {$first_at + 0.2e-9}]
 } else {
-    session::send $adc::session "delete all"
-    session::send $adc::session "destroy all"
-    adc::hold_pins
-    set adc::test 0
-    set adc::dvdd $dvdd
-    session::send $adc::session "option temp=$temperature"
-    foreach {source value} [list vavdd $vdd vdvdd $dvdd vbench $dvdd vstart $dvdd] {
-        set adc::level($source) $value
-    }
-    adc::levels
-    session::send $adc::session "alter vclk pulse = \[ 0 $dvdd 10n 100p 100p 9.9n 20n \]"
-    set start_1 [lindex $adc::done_times 0]
-    set pointsp [list 0 0]
-    set pointsn [list 0 0]
-    set first_to $adc::ramp
+    session::send $first_session "delete all"
+    session::send $first_session "destroy all"
+    set first_start $power_up_start
+    adc::restart $first_session $temperature $vdd $dvdd
+    adc::inputs $first_session $first_positions $first_start {0 0} {0 0} $adc::ramp
+}
+set first_stop [expr {$first_start + [llength $first_positions] * $adc::frame + 20e-9}]
+
+# Second session, started without waiting for its transient
+if {[llength $second_positions]} {
+    set second_session [adc::start [file join $folder adc_second.log]]
+    adc::restart $second_session $temperature $vdd $dvdd
+    adc::inputs $second_session $second_positions $power_up_start {0 0} {0 0} $adc::ramp
+    set second_stop [expr {$power_up_start + [llength $second_positions] * $adc::frame + 20e-9}]
+    puts [dict get $second_session channel] "tran 1n [format %.5e $second_stop] 0 [format %.4e $adc::step_limit] uic"
 }
 
-set index 0
+if {$continued} {
+    session::send $first_session "stop when time = [format %.5e $first_stop]"
+    session::send $first_session "resume"
+} else {
+    session::send $first_session "tran 1n [format %.5e $first_stop] 0 [format %.4e $adc::step_limit] uic"
+}
+
+# The second transient's output is read, with its error checks, by the
+# first command after it
+if {[llength $second_positions]} {
+    if {[catch {session::send $second_session "echo second session converted"} message]} {
+        error "adc: second session: $message"
+    }
+}
+
+# Codes, DONE pulses and supply charges over both sessions' frames
+set runs [list [adc::frames $first_session first $first_start [llength $first_positions]]]
+session::close $first_session
+if {[llength $second_positions]} {
+    lappend runs [adc::frames $second_session second $power_up_start [llength $second_positions]]
+    session::close $second_session
+}
+set codes {}
+set rises 0
+set charges [dict create vavdd 0.0 vdvdd 0.0 vvref 0.0 vvcm 0.0]
+foreach run $runs {
+    lappend codes {*}[dict get $run codes]
+    incr rises [dict get $run rises]
+    dict for {source charge} [dict get $run charges] {
+        dict set charges $source [expr {[dict get $charges $source] + $charge}]
+    }
+}
 set ideals {}
 foreach position $adc::positions {
     lappend ideals [expr {int(floor($position))}]
-    set vid [expr {-1.0 + $position * $adc::lsb}]
-    set vp [expr {$vcm + 0.5 * $vid}]
-    set vn [expr {$vcm - 0.5 * $vid}]
-    if {$index == 0} {
-        lappend pointsp [format %.5e $first_to] $vp
-        lappend pointsn [format %.5e $first_to] $vn
-    } else {
-        set change [expr {$start_1 + $index * $adc::frame - 2e-9}]
-        lappend pointsp [format %.5e $change] $previous_p [format %.5e [expr {$change + 0.2e-9}]] $vp
-        lappend pointsn [format %.5e $change] $previous_n [format %.5e [expr {$change + 0.2e-9}]] $vn
-    }
-    set previous_p $vp
-    set previous_n $vn
-    incr index
 }
-session::send $adc::session "alter @vinp\[pwl\] = \[ $pointsp \]"
-session::send $adc::session "alter @vinn\[pwl\] = \[ $pointsn \]"
-set count [llength $adc::positions]
-set window_from $start_1
-set window_to [expr {$start_1 + $count * $adc::frame}]
-set stop [expr {$window_to + 20e-9}]
-if {$continued} {
-    session::send $adc::session "stop when time = [format %.5e $stop]"
-    session::send $adc::session "resume"
-} else {
-    adc::power_up
-    session::send $adc::session "tran 1n [format %.5e $stop] 0 [format %.4e $adc::step_limit] uic"
-}
-
-set codes {}
-set dones 0
-for {set frame 1} {$frame <= $count} {incr frame} {
-    set at [expr {$start_1 + $frame * $adc::frame + 10e-9}]
-    set levels {}
-    for {set bit 7} {$bit >= 0} {incr bit -1} {
-        lappend levels [session::measure $adc::session "c${frame}b$bit" "find v(code$bit) at=[format %.5e $at]"]
-    }
-    lappend codes [measure::code_of $levels [expr {0.5 * $adc::dvdd}]]
-    if {[session::measure $adc::session "d$frame" "find v(done) at=[format %.5e $at]"] > 0.5 * $adc::dvdd} {
-        incr dones
-    }
-}
-
-# DONE pulses over the window, each frame's own and no other
-# The count runs from 10 ns before the window, since the first frame's DONE
-# rises on the edge that closes it.
-set half [format %.4f [expr {0.5 * $adc::dvdd}]]
-set edges_from [format %.5e [expr {$window_from + 10e-9}]]
-set edges_to [format %.5e [expr {$window_to + 20e-9}]]
-set rises 0
-for {set edge 1} {$edge <= $count + 1} {incr edge} {
-    if {[catch {session::measure $adc::session "done_rise$edge" "when v(done)=$half rise=$edge from=$edges_from to=$edges_to"}]} {
-        break
-    }
-    set rises $edge
-}
-if {$dones != $count || $rises != $count} {
-    error "adc: DONE was high after $dones of $count frames and rose $rises times"
-}
-
-# Supply charge over the eight frames
-set pins {}
-# ngspice gives a source's current flowing into its + node, so a drawn
-# charge is the negative integral. AVDD, DVDD and VREF must draw.
-foreach {source volts draws} [list vavdd $vdd 1 vdvdd $dvdd 1 vvref [adc::need SIGNOFF_VREF] 1 vvcm $vcm 0] {
-    set charge [session::measure $adc::session q_$source "integ i($source) from=[format %.5e $window_from] to=[format %.5e $window_to]"]
-    lappend pins [list $volts [expr {-$charge}] $draws]
-    set charges($source) [expr {-$charge}]
-}
-set power [measure::power_uw $pins [expr {$window_to - $window_from}]]
-
-# Time points of the session, for the record
-set statistics {}
-foreach line [session::send $adc::session "rusage tranpoints accept rejected traniter"] {
-    if {[regexp {^\s*(.+?)\s*=\s*(\S+)\s*$} $line -> name value]} {
-        lappend statistics "$name $value"
-    }
-}
-session::close $adc::session
+set power [adc::power $charges [expr {[llength $codes] * $adc::frame}]]
 
 # ==============================================================================
-# Model on the same inputs
+# Model results
 # ==============================================================================
 
-# The model takes this corner's and sample's parameters from block runs of
-# its own, as bench model does, and makes its own trim search at 27 C and
-# 1.2 V before converting the eight inputs.
-source [file join $::root benches model_blocks.tcl]
-set sample [expr {$env(SIGNOFF_SEED) eq "" ? 1 : $env(SIGNOFF_SEED)}]
-set model_seed [expr {1000 * $sample + 6}]
-set model_params [dict get [blocks::model_params $folder 0 $model_seed] params]
-set model_inputs {}
-foreach position $adc::positions {
-    lappend model_inputs [expr {-1.0 + $position * $adc::lsb}]
+if {[catch {close $model_child} message]} {
+    error "adc: the model runs failed: [adc::failure $model_log] (see $model_log)"
 }
-set model_run [model::dc_codes $model_params $model_inputs $vcm $folder "" verilator $model_seed]
+if {![file readable $model_results]} {
+    error "adc: the model runs left no results: [adc::failure $model_log] (see $model_log)"
+}
+set channel [open $model_results]
+set model_run [read $channel]
+close $channel
+foreach key {trim_code codes late} {
+    if {[catch {dict exists $model_run $key} found] || !$found} {
+        error "adc: the model's results hold no $key (see $model_results)"
+    }
+}
 set model_codes [dict get $model_run codes]
 if {[llength $model_codes] != [llength $codes]} {
     error "adc: the model gave [llength $model_codes] codes for [llength $codes] inputs"
+}
+foreach value [list [dict get $model_run trim_code] [dict get $model_run late] {*}$model_codes] {
+    if {![string is integer -strict $value]} {
+        error "adc: the model's results hold '$value' where a whole number belongs"
+    }
 }
 set model_diff 0
 foreach code $codes model_code $model_codes {
@@ -442,17 +611,31 @@ puts "* input (LSB)  ideal  code  error  model"
 foreach position $adc::positions ideal $ideals code $codes model_code $model_codes {
     puts [format "*    %7.2f   %4d  %4d  %+d     %4d" $position $ideal $code [expr {$code - $ideal}] $model_code]
 }
-puts "* conversions [expr {$continued ? {continue the search's transient} : {power up from zero with uic}}]"
-puts "* session: [join $statistics {, }]"
+set how [expr {$continued ? "continue the search's transient" : "power up again from zero with uic"}]
+puts "* conversions [join $first_positions { }] $how in the first session"
+if {[llength $second_positions]} {
+    puts "* conversions [join $second_positions { }] power up from zero with uic in a second session beside it"
+}
+foreach run $runs name [lrange {first second} 0 [llength $runs]-1] {
+    set seconds [expr {[llength [dict get $run codes]] * $adc::frame}]
+    puts [format "* %s session: %s; %.3f uW" $name [join [dict get $run statistics] {, }] [adc::power [dict get $run charges] $seconds]]
+}
 puts [format "trim_code = %d" $adc::code]
 puts [format "done_pulses = %d" $rises]
 puts [format "code_error_lsb = %d" [measure::code_error $codes $ideals]]
 puts [format "power_uw = %.3f" $power]
-puts "* the model ran with parameters from block runs at this corner and sample (model.params)"
+set channel [open $model_log]
+foreach line [split [read $channel] "\n"] {
+    if {[string match "\\**" $line]} {
+        puts $line
+    }
+}
+close $channel
+puts "* the model ran with parameters from block runs at this corner and sample (model/model.params)"
 puts [format "model_trim_code = %d" [dict get $model_run trim_code]]
 puts [format "model_late_decisions = %d" [dict get $model_run late]]
 puts [format "model_code_diff = %d" $model_diff]
 foreach source {vavdd vdvdd vvref vvcm} {
-    puts [format "charge_%s_pc = %.4f" [string range $source 1 end] [expr {1e12 * $charges($source)}]]
+    puts [format "charge_%s_pc = %.4f" [string range $source 1 end] [expr {1e12 * [dict get $charges $source]}]]
 }
 puts [format "cpu_s = %.1f" $cpu]

@@ -732,7 +732,38 @@ and 125 C at each corner (18 runs, six to nine beside each other on 8
 cores), made 133 to 135 decisions a run against 146 to 148 and took 212 to
 290 s of CPU. Every trim code was the CI run's, offsets after trim moved by
 at most 0.055 mV, spans and covers by at most 0.15 mV, and the stalled run
-gave its figures.
+gave its figures. A 200 ps step limit on top of these changes took 10 to
+25 % less CPU in the 12 runs that finished, but moved trip points by up to
+0.06 mV and the decision-memory figure by up to 0.09 mV against 100 ps, so
+the limit stays at 100 ps.
+
+3.17 Whole-circuit run on trapezoidal integration, in two sessions
+------------------------------------------------------------------
+
+Bench adc took 3022 to 3346 s of CPU a corner in the CI run of commit
+af04839 and started only after the 90 trim runs, so its 50 to 56 minutes
+of wall time fell straight onto the end of make test. A deck of the
+converter at tt, 430 ns from power-up, took 22,682 iterations with 4,210
+accepted and 1,645 rejected time points with Gear, and 16,218 iterations
+with 2,994 and 1,056 with trapezoidal integration. The session now runs
+trapezoidal integration with the default solver, because KLU stopped this
+bench at ss_cold before (section 3.14).
+
+The model's block runs and its conversions need nothing from the sessions,
+so they run in a child process beside them, in a folder of their own. The
+eight conversions are split between the search's session and a second
+session on the same deck that runs at the same time, powers up at the
+run's conditions with the found code and discards its first frame. Both
+processes draw the same mismatch sample from the deck's seed: a 40 ns
+power-up of the converter in two processes at once gave all 6857 vectors
+the same values to every printed digit, and another seed moved 3158 of
+them by up to 53 mV. Power is the charge of both sessions' eight frames
+over their time.
+
+``signoff sim`` of bench adc at tt and ss_cold gave the codes of the CI run
+at both corners, 105.820 uW against 105.307 uW at tt and 80.342 uW against
+80.033 uW at ss_cold, in 23 and 26 minutes of wall time and 2065 and
+2471 s of CPU, with other runs on the machine.
 
 4. Layout
 =========
