@@ -95,7 +95,7 @@ to VCM, sampling stops and every bottom plate stays at VCM, so the eight
 decisions of a frame are eight samples of the comparator's offset sign.
 TEST also switches in a half-step unit on one integrating node, so that the
 search ends on the code nearest the offset, or on its neighbour when the
-offset lies within 0.31 mV of halfway between them.
+offset lies within 0.34 mV of halfway between them.
 The tester follows the sequence below. ``tester/tester.tcl`` is the same
 search in Tcl, and bench trim, bench adc and bench model run it.
 
@@ -117,14 +117,14 @@ outside 0 to 31, writes its run file only once the search has finished and
 never writes over an existing run file.
 
 One code moves the trip point by about 3.0 mV at tt, 2.25 mV at ss_cold and
-3.5 mV at ff_hot, at 27 C, and the range reaches at least 27.35 mV each side
+3.5 mV at ff_hot, at 27 C, and the range reaches at least 27.30 mV each side
 of code 16 at ss_cold and -40 C (bench trim, CI run). The step follows
 AVDD, by -20.5 % and +19.1 % at 1.08 and 1.32 V against 1.2 V at tt, so the
 offset after trim grows when the supply moves from 1.2 V (design bench
 supply_step on the schematic with lumped loads, 1.4 um units and an 11.6 uA
 reference, design notes, section 1.15; not run on the drawn 1.7 um units
 and 17 uA reference). With TEST high the half-step unit moves the trip
-point by half a step and 0.03 to 0.31 mV more.
+point by half a step and 0.01 to 0.34 mV more.
 
 5. Inputs and references
 ========================
@@ -167,11 +167,11 @@ current.
 ================================== ================================================================ ========== ========================== ========= ============================================ ===================
 Parameter                          Condition                                                        Limit      Figure                     Margin    Source                                       Run
 ================================== ================================================================ ========== ========================== ========= ============================================ ===================
-Offset after trim                  27 C code held, -40 to 125 C, each corner at its own supply      ±3.9 mV    -1.88 to +1.64 mV          2.02 mV   extracted layout                             trim, 90 runs
-Offset after trim, stretch         as above, met on the ten samples run and missed on other samples ±2.5 mV    -1.88 to +1.64 mV          0.62 mV   extracted layout                             trim, 90 runs
-Trim range, each side of code 16   every corner, temperature, sample                                ≥ 24 mV    27.35 mV                   3.35 mV   extracted layout                             trim, 90 runs
-Trim cover of the untrimmed offset as above                                                         ≥ 0 mV     26.17 mV                   26.17 mV  extracted layout                             trim, 90 runs
-Decision time, 0.5 mV overdrive    converter load, ss_cold worst, rising output of each side        ≤ 6 ns     5.652 ns                   0.348 ns  extracted layout                             decision, 3 corners
+Offset after trim                  27 C code held, -40 to 125 C, each corner at its own supply      ±3.9 mV    -1.92 to +1.64 mV          1.98 mV   extracted layout                             trim, 90 runs
+Offset after trim, stretch         as above, met on the ten samples run and missed on other samples ±2.5 mV    -1.92 to +1.64 mV          0.58 mV   extracted layout                             trim, 90 runs
+Trim range, each side of code 16   every corner, temperature, sample                                ≥ 24 mV    27.30 mV                   3.30 mV   extracted layout                             trim, 90 runs
+Trim cover of the untrimmed offset as above                                                         ≥ 0 mV     26.13 mV                   26.13 mV  extracted layout                             trim, 90 runs
+Decision time, 0.5 mV overdrive    converter load, ss_cold worst, rising output of each side        ≤ 6 ns     5.663 ns                   0.337 ns  extracted layout                             decision, 3 corners
 Eight DC inputs after trim, tt     nominal                                                          ≤ 1 LSB    1 LSB                      0 LSB     extracted comparator, other blocks schematic adc at tt
 Eight DC inputs after trim         every corner                                                     ≤ 1 LSB    1 LSB                      0 LSB     extracted comparator, other blocks schematic adc, 3 corners
 Power from AVDD, DVDD, VREF, VCM   tt, 27 C, 1.2 V, 5 MS/s                                          ≤ 150 uW   105.3 uW                   44.7 uW   extracted comparator, other blocks schematic adc at tt

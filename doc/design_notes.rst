@@ -737,6 +737,13 @@ gave its figures. A 200 ps step limit on top of these changes took 10 to
 0.06 mV and the decision-memory figure by up to 0.09 mV against 100 ps, so
 the limit stays at 100 ps.
 
+In the clean-clone CI run of commit 6434d02 the ss_cold run of section 3.15
+gave its figures, but another run stalled the same way: tt, 27 C, sample 8,
+130 decisions in, during the decision-memory search at code 31. signoff
+stopped it at 20 minutes, so the three trim rows stay pending with the
+other 89 runs' figures. Both stalls came in a search close to a trip
+point, and their cause is not known.
+
 3.17 Whole-circuit run on trapezoidal integration, in two sessions
 ------------------------------------------------------------------
 

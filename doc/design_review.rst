@@ -87,7 +87,7 @@ which was run again at commit 4a0a941 on the compact drawing.
      - Trim unit of two MIMs in series, 1.7 um a side since the compact
        redraw (about 2.3 fF).
      - Row decision_time at ss_cold with the array at its slowest code
-       (bench decision on the extraction, CI run: 5.652 ns).
+       (bench decision on the extraction, CI run: 5.663 ns).
    * - R8
      - An NMOS far-plate switch on a node precharged to AVDD lets the
        floating plate fall below ground.
@@ -144,8 +144,9 @@ which was run again at commit 4a0a941 on the compact drawing.
    * - B3
      - About 1,530 devices over 3 us could take 15 to 46 minutes a run.
      - Serious
-     - At most 28 storage cells, search and conversions in one session,
-       few saved nodes, first run timed.
+     - At most 28 storage cells, few saved nodes, trapezoidal integration,
+       conversions split between the search's session and a second one
+       run at the same time, model runs beside them.
      - cpu_s printed by bench adc at each corner (CI run: 1574 s at tt, 1703 s at ss_cold, 1514 s at ff_hot),
        over the 12 minutes of the budget. Listed as adc_run_time with the
        attempts made.
@@ -338,9 +339,10 @@ section 1.
        0.03 to 0.08 mV below the midpoint on the schematic, and 0.129 mV
        below it on the extraction, where the case misses for that reason.
      - half_step_mv of bench trim (CI run); bench tester_check at tt on
-       the extraction (CI run: 4 passed, 2 listed misses), each miss pinned to its
-       result. The misses come from a half-step shift larger than half the
-       local step (design notes, section 3.9).
+       the extraction (CI run: 6 passed, no listed miss). The two cases
+       that missed on earlier drawings, from a half-step shift larger than
+       half the local step, pass on the compact comparator (design notes,
+       section 3.9).
    * - F7
      - Own tests that cannot fail for the slip they target.
      - Serious
@@ -365,7 +367,7 @@ section 1.
      - Units joined at their top plates, a far-plate switch for each unit,
        fixed load removed, reference doubled and tail 24x; then the compact
        redraw with 1.7 um units (G1, G2).
-     - Row trim_span on the extraction (CI run: at least 27.35 mV, at
+     - Row trim_span on the extraction (CI run: at least 27.30 mV, at
        ss_cold and -40 C).
    * - F10
      - make test took 193 CPU-minutes and does not fit a two-core CI.
@@ -417,14 +419,14 @@ section 1.
      - Minor
      - A far-plate switch for each unit.
      - centre_step_mv of bench trim: 1.055 times the mean on the schematic
-       (first build). On the extraction the centre step is about 0.7 times
-       the mean (CI run: 1.04 to 1.18 against a mean of 1.60 mV at tt, 27 C).
+       (first build). On the extraction the centre step is about 0.8 times
+       the mean (CI run: 2.24 to 2.55 against a mean of 3.00 mV at tt, 27 C).
    * - F15
      - The decision bench loads each output with one flip-flop and 3 fF.
      - Minor
      - Seven sg13g2_mux2_1 inputs and a sg13g2_dlhrq_1 on outp, one
        sg13g2_inv_1 on outn, 4 fF of route each.
-     - Row decision_time on the extraction (CI run: 2.331 ns at tt, 5.652 ns at ss_cold, 1.460 ns at ff_hot).
+     - Row decision_time on the extraction (CI run: 2.343 ns at tt, 5.663 ns at ss_cold, 1.481 ns at ff_hot).
    * - F16
      - No set-up or integration section, a silent 25-minute convert, a
        failed rerun that deletes the last good run, codes outside 0 to 31
@@ -546,9 +548,10 @@ repairs of the benches and records.
        passes only when the held code's is the nearest. The runner needs
        every case exactly once and fails on a listed miss that is missing
        or passes.
-     - Bench tester_check at tt on the extraction (CI run: 4 passed, 2 listed misses);
-       ten cases of the runner in ``tests/tester.test.tcl``. Offset
-       19.1 mV is a new listed miss with its measured cause.
+     - Bench tester_check at tt on the extraction (CI run: 6 passed, no
+       listed miss); ten cases of the runner in ``tests/tester.test.tcl``.
+       The offset 19.1 mV case, once a listed miss, passes on the compact
+       comparator (design notes, section 3.9).
    * - G9
      - signoff labelled rows 'on the schematic' because the kit cells of
        the benches had no layout key.

@@ -52,7 +52,7 @@ Two commands cover normal use. Both need the tools of section 4.
 
 | Command | What it does | Cost |
 |---|---|---|
-| `make convert` | Draws the comparator, runs the tester's trim search and converts the eight DC inputs at tt, then prints each code beside its ideal, the model's largest difference from the transistors and one verdict line | about 30 minutes of one core |
+| `make convert` | Draws the comparator, runs the tester's trim search and converts the eight DC inputs at tt, then prints each code beside its ideal, the model's largest difference from the transistors and one verdict line | about 25 minutes on two cores |
 | `make test` | Everything that CI runs, ending with `signoff run` on both configurations and the CPU total | 1121.7 CPU-minutes and 186.6 minutes on 8 cores (CI run of af04839) |
 
 `make convert` prints its progress once a minute. A run that fails keeps
@@ -63,26 +63,24 @@ the last good one in `build/convert/last` and leaves its own in
 
 Every row of the specification is given in section 6 of the datasheet with
 its limit, figure, margin, source and the run that made it. The summary
-below comes from the clean-clone CI run of 9709144 (`make test`,
-2026-12-26), whose whole table is written to
-`build/signoff/gyrtrimsar/spec/table.md`. The rows of bench adc (DC inputs,
-power, model against transistors), bench logic and bench flow give the
-clean-clone CI run of af04839 (2026-12-27), whose trim, decision and model
-rows gave the same figures as the run of 9709144 and whose make test failed
-on its run time (`signoff/pending`, cpu_budget). The first drawn comparator
+below comes from the clean-clone CI run of 6434d02 (`make test`,
+2026-12-27), whose whole table is written to
+`build/signoff/gyrtrimsar/spec/table.md`. One of its 90 trim runs stalled
+in the simulator and gave no figure, so the trim rows give the other 89
+and are listed as pending. The first drawn comparator
 drew 74.5 uW (CI run of 68b2d50); the compact comparator draws more, because
 its bias reference carries about three times the current.
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
-| Offset after trim, 27 C code held, -40 to 125 C, each corner at its own supply | ±3.9 mV | -1.88 to +1.64 mV in 89 of 90 runs (pending) | extracted layout |
-| Offset after trim, stretch, as above, met on the ten samples run and missed on other samples | ±2.5 mV | -1.88 to +1.64 mV in 89 of 90 runs | extracted layout |
-| Trim range, each side of code 16 | ≥ 24 mV | 27.35 mV in 89 of 90 runs (pending) | extracted layout |
-| Trim cover of the untrimmed offset | ≥ 0 mV | 26.17 mV in 89 of 90 runs (pending) | extracted layout |
-| Decision time, 0.5 mV overdrive, converter load, rising output of each side | ≤ 6 ns | 5.652 ns | extracted layout |
+| Offset after trim, 27 C code held, -40 to 125 C, each corner at its own supply | ±3.9 mV | -1.92 to +1.64 mV in 89 of 90 runs (pending) | extracted layout |
+| Offset after trim, stretch, as above, met on the ten samples run and missed on other samples | ±2.5 mV | -1.92 to +1.64 mV in 89 of 90 runs | extracted layout |
+| Trim range, each side of code 16 | ≥ 24 mV | 27.30 mV in 89 of 90 runs (pending) | extracted layout |
+| Trim cover of the untrimmed offset | ≥ 0 mV | 26.13 mV in 89 of 90 runs (pending) | extracted layout |
+| Decision time, 0.5 mV overdrive, converter load, rising output of each side | ≤ 6 ns | 5.663 ns | extracted layout |
 | Eight DC inputs after trim, tt | ≤ 1 LSB | 1 LSB | extracted comparator, other blocks schematic |
 | Eight DC inputs after trim | ≤ 1 LSB | 1 LSB | extracted comparator, other blocks schematic |
-| Power from AVDD, DVDD, VREF, VCM | ≤ 150 uW | 105.3 uW | extracted comparator, other blocks schematic |
+| Power from AVDD, DVDD, VREF, VCM | ≤ 150 uW | 105.8 uW | extracted comparator, other blocks schematic |
 | Model against transistors | ≤ 1 code | 1 code | model and transistors |
 | DNL, largest | ≤ 0.5 LSB | 0.130 LSB | model |
 | INL, largest, endpoint | ≤ 0.75 LSB | 0.165 LSB | model |
@@ -102,11 +100,11 @@ CPU-minutes for the whole of make test).
 
 | Bench | CPU a run | Runs in make test | Budget a run |
 |---|---|---|---|
-| trim | 247 to 370 s, mean 294 s, over 89 runs; one stalled | 90 | 60 s |
-| adc | 1574 s at tt, 1703 s at ss_cold, 1514 s at ff_hot | 3 | 12 min |
-| model | 54.5 to 60.7 s at tt, 101.9 to 136.9 s at ss_cold and ff_hot | 30, and 30 more for the planted array fault | 30 s |
-| decision | 472 s at tt, 467 s at ss_cold, 474 s at ff_hot | 3, 3 in the comparator configuration and 3 for the planted tail fault | |
-| flow | 59 s | 1 | |
+| trim | 225 to 354 s, mean 292 s, over 89 runs; one stalled | 90 | 60 s |
+| adc | 1941 s at tt, 2051 s at ss_cold, 1894 s at ff_hot, both sessions and the model's runs | 3 | 12 min |
+| model | 51.7 to 59.0 s at tt, 88.1 to 111.1 s at ss_cold and ff_hot | 30, and 30 more for the planted array fault | 30 s |
+| decision | 513 s at tt, 522 s at ss_cold, 524 s at ff_hot | 3, 3 in the comparator configuration and 3 for the planted tail fault | |
+| flow | 64 s | 1 | |
 
 ## 4. Building and testing
 
