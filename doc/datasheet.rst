@@ -143,8 +143,8 @@ they need on-chip decoupling near the macro.
 =============================
 
 The table below gives each row of the specification with its limit, the
-figure of the clean-clone CI run of commit 9709144 (``make test``,
-2026-12-26), its margin and its source. Transistor rows simulate the
+figure of the clean-clone CI run of commit 6434d02 (``make test``,
+2026-12-27), its margin and its source. Transistor rows simulate the
 comparator from the extraction of its drawn layout and every other analog
 block from its schematic, with the kit cells of the comparator benches from
 the kit's layout with extracted capacitance and the SAR logic as the kit's
@@ -153,16 +153,11 @@ parameters from block runs at the same corner and sample. Offset rows cover
 tt, ss_cold and ff_hot, each at -40, 27 and 125 C with ten mismatch samples,
 and the conversion rows the nominal sample at each corner. A row that is not
 met is marked pending, with its best figure, and is listed in
-``signoff/pending``. One of the 90 trim runs (ss_cold, 27 C, sample 1)
-stalled in the simulator and gave no figure, so the trim rows give the other
-89 and are listed as pending. The rows of bench adc (DC inputs, power, model
-against transistors), bench logic and bench flow give the clean-clone CI run
-of commit af04839 (``make test``, 2026-12-27), whose trim, decision and
-model rows gave the same figures as the run of 9709144 and whose make test
-failed on its run time (``signoff/pending``, cpu_budget). The first drawn
-comparator drew 74.5 uW (CI run of commit 68b2d50); the compact comparator
-draws more, because its bias reference carries about three times the
-current.
+``signoff/pending``. One of the 90 trim runs (tt, 27 C, sample 8) stalled
+in the simulator and gave no figure, so the trim rows give the other 89 and
+are listed as pending. The first drawn comparator drew 74.5 uW (CI run of
+commit 68b2d50); the compact comparator draws more, because its bias
+reference carries about three times the current.
 
 ================================== ================================================================ ========== ========================== ========= ============================================ ===================
 Parameter                          Condition                                                        Limit      Figure                     Margin    Source                                       Run
@@ -174,7 +169,7 @@ Trim cover of the untrimmed offset as above                                     
 Decision time, 0.5 mV overdrive    converter load, ss_cold worst, rising output of each side        ≤ 6 ns     5.663 ns                   0.337 ns  extracted layout                             decision, 3 corners
 Eight DC inputs after trim, tt     nominal                                                          ≤ 1 LSB    1 LSB                      0 LSB     extracted comparator, other blocks schematic adc at tt
 Eight DC inputs after trim         every corner                                                     ≤ 1 LSB    1 LSB                      0 LSB     extracted comparator, other blocks schematic adc, 3 corners
-Power from AVDD, DVDD, VREF, VCM   tt, 27 C, 1.2 V, 5 MS/s                                          ≤ 150 uW   105.3 uW                   44.7 uW   extracted comparator, other blocks schematic adc at tt
+Power from AVDD, DVDD, VREF, VCM   tt, 27 C, 1.2 V, 5 MS/s                                          ≤ 150 uW   105.8 uW                   44.2 uW   extracted comparator, other blocks schematic adc at tt
 Model against transistors          eight DC inputs, every corner                                    ≤ 1 code   1 code                     0 code    model and transistors                        adc, 3 corners
 DNL, largest                       ramp of 16 steps a code                                          ≤ 0.5 LSB  0.130 LSB                  0.370 LSB model                                        model, 30 runs
 INL, largest, endpoint             as above                                                         ≤ 0.75 LSB 0.165 LSB                  0.585 LSB model                                        model, 30 runs
@@ -242,7 +237,7 @@ switches, the arrays, the drivers and the macro's outline are not drawn.
 The figures below are drawn by ``make plots``. The linearity curve comes
 from the CI run of commit 9709144; the offset curve still comes from the CI
 run of commit 68b2d50 on the first drawn comparator, because one trim run of
-the later CI run gave no figure and the plot script needs all 90.
+each later CI run gave no figure and the plot script needs all 90.
 
 .. figure:: model_linearity.png
 

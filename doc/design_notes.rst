@@ -771,6 +771,9 @@ over their time.
 at both corners, 105.820 uW against 105.307 uW at tt and 80.342 uW against
 80.033 uW at ss_cold, in 23 and 26 minutes of wall time and 2065 and
 2471 s of CPU, with other runs on the machine.
+In the clean-clone CI run of commit 6434d02 the three corners took 22 to
+24 minutes of wall time and 1894 to 2051 s of CPU, and gave the codes of
+the CI run of commit af04839 at every corner.
 
 4. Layout
 =========

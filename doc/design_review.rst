@@ -12,7 +12,7 @@ design carries, and the bench or row that covers it now. A finding whose
 covering run is not built yet names the open item in ``signoff/pending``.
 
 Every figure in the tables names its run and its view. "CI run" is the
-clean-clone run of ``make test`` on commit 9709144, in which bench
+clean-clone run of ``make test`` on commit 6434d02, in which bench
 trim, bench decision, bench adc and bench model simulate the comparator from
 the extraction of its layout and every other analog block from its
 schematic, and the kit cells of the comparator benches from the kit's layout
@@ -62,7 +62,7 @@ which was run again at commit 4a0a941 on the compact drawing.
      - Serious
      - Unit of 30 fF, no termination, parasitic held to 30 plus or minus
        9 fF and written beside the cdac.
-     - Row dc_inputs at inputs 1 and 254 (bench adc, CI run: 1 LSB at tt, 1 LSB at ss_cold, 1 LSB at ff_hot).
+     - Row dc_inputs at inputs 1 and 254 (bench adc, CI run: 1 LSB at tt, 0 LSB at ss_cold, 1 LSB at ff_hot).
        Whole top plate on the compact extraction 38.3 to 42.0 fF (bench
        top_plate, commit 4a0a941), listed as comparator_input_capacitance.
    * - R5
@@ -101,8 +101,8 @@ which was run again at commit 4a0a941 on the compact drawing.
        toggles.
      - Minor
      - At most 28 storage cells, logic budget of 80 uW.
-     - Row power at tt (bench adc; 105.3 uW in the CI run of commit
-       af04839, 74.5 uW on the first drawn comparator in that of 68b2d50).
+     - Row power at tt (bench adc; 105.8 uW in the CI run, 74.5 uW on the
+       first drawn comparator in that of commit 68b2d50).
    * - R10
      - DONE defined as a change of CODE would never rise for repeated DC
        inputs.
@@ -147,8 +147,9 @@ which was run again at commit 4a0a941 on the compact drawing.
      - At most 28 storage cells, few saved nodes, trapezoidal integration,
        conversions split between the search's session and a second one
        run at the same time, model runs beside them.
-     - cpu_s printed by bench adc at each corner (CI run: 1574 s at tt, 1703 s at ss_cold, 1514 s at ff_hot),
-       over the 12 minutes of the budget. Listed as adc_run_time with the
+     - cpu_s printed by bench adc at each corner (CI run: 1941 s at tt,
+       2051 s at ss_cold, 1894 s at ff_hot), over the 12 minutes of the
+       budget. Listed as adc_run_time with the
        attempts made.
 
 2. Second review of the plan
@@ -178,7 +179,7 @@ the specification and the changed plan, with the findings in section 3.
      - RTL bench in ``tests/logic`` (sample low in test mode), and bench
        adc, whose search runs with VINP at 1 V and VINN at 0 V. A search
        that followed the input would end at code 0 or 31. It found
-       trim codes 17 at tt, 17 at ss_cold, 17 at ff_hot (CI run).
+       trim code 15 at tt, ss_cold and ff_hot (CI run).
    * - S2
      - At the largest allowed step of 2.6 mV a three-sigma part of 5.4 mV
        reaches 4.04 mV at 125 C.
@@ -207,12 +208,13 @@ the specification and the changed plan, with the findings in section 3.
        and conversions at -40 or 125 C cannot share one transient.
      - Serious
      - One ngspice session holds two transients: the search at 27 C and
-       1.2 V, then the conversions at the corner with the code held.
+       1.2 V, then half the conversions at the corner with the code held.
        ``option temp`` changes the temperature without a reset, so the
-       mismatch draw stays.
+       mismatch draw stays. A second session on the same deck and seed,
+       which draws the same mismatch, converts the other half at once.
      - Bench adc at ss_cold and ff_hot, whose search runs at 27 C and
        whose conversions at -40 and 125 C power up a second time in the
-       same session (CI run).
+       same session and once in the second (CI run).
    * - T2
      - The last trim bit arrives at the edge where the first conversion
        starts sampling, leaving less than the 38 ns window.
@@ -374,14 +376,16 @@ section 1.
      - Serious
      - One continuous transient in the trim rig, narrow brackets, a 100 ps
        step compared with 50 ps and 25 ps, trip points resolved to 0.05 mV,
-       and the two configurations run at once. Step limits of 1 ns and
-       300 ps each stalled one run, and KLU failed bench adc's operating
-       point (design notes, section 3.11). The extraction made each run
-       slower, and the budget is not met.
-     - The CPU total printed at the end of make test (CI run of commit
-       af04839: 1121.7 CPU-minutes and 186.6 minutes on 8 cores; 487.4 and
-       85.0 in that of 68b2d50). Listed as trim_run_time, adc_run_time,
-       model_run_time and cpu_budget.
+       and the two configurations run at once. Trapezoidal integration,
+       with KLU in the comparator rig, large input jumps settled through
+       20 ohm, and bench adc's conversions split over two sessions at once
+       with the model's runs beside them (design notes, sections 3.16 and
+       3.17). Step limits of 1 ns, 300 ps and 200 ps were not kept
+       (sections 3.11 and 3.16). The budget is not met.
+     - The CPU total printed at the end of make test (CI run: 735.6
+       CPU-minutes and 119.3 minutes on 8 cores, its last 25 minutes beside
+       another CI run; 1121.7 and 186.6 in that of commit af04839). Listed
+       as trim_run_time, adc_run_time, model_run_time and cpu_budget.
    * - F11
      - The com well and the boosted well carry no capacitance.
      - Minor
@@ -397,7 +401,7 @@ section 1.
        path to VCM kept while TEST is high, and its measured resistance in
        the comment (4.0 kohm at tt).
      - Bench adc's search in test mode with VINP at 1 V and VINN at 0 V
-       (CI run: trim codes 17 at tt, 17 at ss_cold, 17 at ff_hot).
+       (CI run: trim code 15 at tt, ss_cold and ff_hot).
    * - F13
      - The bias follows AVDD and ten samples never reach the three-sigma
        part.
@@ -623,7 +627,8 @@ so their runs are those of the redraw.
        residual at an untrimmed offset of 4.5 mV.
      - Serious
      - k read from step_mv at every corner and temperature.
-     - step_mv and offset_after_mv in all 90 trim runs (CI run).
+     - step_mv and offset_after_mv in the 89 trim runs that finished (CI
+       run).
    * - S4
      - The parasitic does not scale with the MIM, and plate-to-plate
        capacitance counts twice, so the DC table reached 1.56 LSB.
