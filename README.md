@@ -53,7 +53,7 @@ Two commands cover normal use. Both need the tools of section 4.
 | Command | What it does | Cost |
 |---|---|---|
 | `make convert` | Draws the comparator, runs the tester's trim search and converts the eight DC inputs at tt, then prints each code beside its ideal, the model's largest difference from the transistors and one verdict line | about 25 minutes on two cores |
-| `make test` | Everything that CI runs, ending with `signoff run` on both configurations and the CPU total | 735.6 CPU-minutes and 119.3 minutes on 8 cores (CI run of 6434d02, whose last 25 minutes shared the machine with another CI run) |
+| `make test` | Everything that CI runs, ending with `signoff run` on both configurations and the CPU total | 702.1 CPU-minutes and 105.5 minutes on 8 cores (CI run of 0ffb3e4, whose first 25 minutes shared the machine with another CI run) |
 
 `make convert` prints its progress once a minute. A run that fails keeps
 the last good one in `build/convert/last` and leaves its own in
