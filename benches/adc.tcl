@@ -92,7 +92,8 @@ proc adc::open {} {
     #   gear 22682 iterations, 4210 time points accepted and 1645 rejected,
     #   513 s of analysis; trap 16218 iterations, 2994 and 1056, 324 s
     #   trap, bench adc at tt with the conversions in two sessions: the
-    #   codes of the last CI run with gear (1 255 36 219 91 164 127 128),
+    #   codes of the CI run of commit af04839 with gear (1 255 36 219 91 164
+    #   127 128),
     #   105.820 uW against 105.307 uW, 2064 s against 3102 s, 23 minutes
     #   of wall time
     #   the same at ss_cold, where it ran through: the codes of gear (1 254

@@ -63,7 +63,8 @@ proc rig::open {} {
     # Method and solver
     # Gear stalled one run (ss_cold, 27 C, sample 1) in the half-step
     # search at code 15 with either solver. Trapezoidal integration ran it
-    # through, with trip points within 0.06 mV of gear's. With KLU it took
+    # through, with trip points within 0.06 mV of gear's, but stalls another
+    # (tt, 27 C, sample 8) in the decision-memory search. With KLU it took
     # 16 % less CPU than gear with KLU in bench trim, and 24 % less than
     # gear with the default solver on a deck of 16 cycles (design notes,
     # section 3.16). KLU alone gives gear's trip points to every digit.
@@ -313,8 +314,8 @@ proc rig::trip {at_code at_test low high} {
 
 # Trip point after four decisions of one sign less the trip point after four
 # of the other, in mV, at a code whose trip point is known. Over the 90 runs
-# of CI the figure stayed within 0.12 mV, so each search brackets 0.5 mV
-# either side of the known trip point.
+# of the CI run of commit 9709144 the figure stayed within 0.12 mV, so each
+# search brackets 0.5 mV either side of the known trip point.
 proc rig::memory {at_code trip_mv} {
     set_code $at_code 0
     foreach sign {1 -1} {
